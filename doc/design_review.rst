@@ -1,0 +1,196 @@
+Design review
+=============
+
+This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), and three further cases from a second reading of the design (S1 to S3). All of them came from reading the design and from hand calculation, and none came from simulation. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. At present the crate, the SG13G2 kit description, the transistor generator, rotation_switch and delay_cell are being built, and every other part is not built yet. An entry is in progress when the part that carries its test is being built, and open when that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 12 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Status
+     - Covered by
+   * - R1
+     - The delay cell inverts.
+     - serious
+     - in progress
+     - delay_cell netlist test, lock bench
+   * - R2
+     - Too few cycles are discarded after a step for the mixer capacitors to settle.
+     - serious
+     - open
+     - mixer bench, datasheet
+   * - R3
+     - Errors tied to a position erase the DSC gain, and mc_taps could not see them.
+     - serious
+     - open
+     - mc_taps bench, leakage unit test
+   * - R4
+     - vctrl locks near a rail at ss_hot and 600 MHz, where the pump loses headroom.
+     - serious
+     - in progress
+     - delay_cell characterization, lock bench, sizing check
+   * - R5
+     - Charge sharing in the pump is not budgeted.
+     - serious
+     - open
+     - lock bench, charge-pump bench
+   * - R6
+     - CI time is under-counted.
+     - serious
+     - in progress
+     - .ci/run phase times, timed first runs
+   * - R7
+     - The SKY130 run is missing from the time budget.
+     - serious
+     - open
+     - SKY130 characterization report, release 3 budget
+   * - R8
+     - pulse_duty exceeds 1/8 at ff_cold within the old allowances.
+     - moderate
+     - open
+     - lock bench, mc_taps bench
+   * - R9
+     - A one-row floorplan in cell order breaks the 5 % tap-load rule.
+     - moderate
+     - open
+     - layout rule script
+   * - R10
+     - The PFD start-up mask is clocked from the wrong point.
+     - moderate
+     - open
+     - lock bench, start-up bench
+   * - R11
+     - spacing8 names a tap that does not exist, and the PMOS sweep forward-biases a junction.
+     - minor
+     - open
+     - gm/ID comparison test
+   * - S1
+     - The first cell order starves each edge through one device type only.
+     - serious
+     - in progress
+     - delay_cell characterization
+   * - S2
+     - Holding the pump in mc_taps hides its switching disturbance of vctrl.
+     - serious
+     - open
+     - mc_taps bench
+   * - S3
+     - CI cannot finish within 60 minutes once SKY130 joins in release 3.
+     - serious
+     - open
+     - release 3 budget
+
+R1. The delay cell inverts
+--------------------------
+
+:Failing case: The first cell had two starved inverters and an output inverter, three inversions in all, so the taps alternate in polarity. In state 0 at 400 MHz, tap[0] is high from 1562.5 ps to 2812.5 ps and tap[1] from 625 ps to 1875 ps. p[0] is then 937.5 ps wide (duty 0.375) and overlaps p[2] by 312.5 ps. The ring still holds an even number of inversions (24) and locks, so no lock row shows the fault. Every rotation step also injects an edge, because the two sources of cell r+1 are never high together.
+:Fix: The cell has four inversions, in the order given in S1.
+:Covered by: A netlist test that tap[k] and tap[k+1] of the generated delay_cell have the same polarity, and the pulse_duty and pulse_overlap rows of the lock bench (not built yet).
+:Status: In progress. The netlist test is being built with delay_cell.
+
+R2. Discarded cycles after a rotation step
+------------------------------------------
+
+:Failing case: If each mixer path kept its baseband capacitor, a step would move capacitor k to a sample 45 degrees away, a change of up to 0.77 of full scale. The capacitors settle with RC/D = 400 ns, and four discarded cycles at 400 MHz (10 ns) leave 97.5 % of the old value in place. DSC would then average stale samples.
+:Fix: The mixer contains a baseband switching matrix that connects mixer path k to capacitor (k - r) mod 8, as in RF-waveform characterizer with delay spread cancellation, Section II. Every capacitor stays on one position and sees only the small timing change of a step. The dwell per state is derived from the residual settling and given in the datasheet.
+:Covered by: The mixer bench (not built yet, later work), with a row on the pending list until then, and the dwell figure in the datasheet (not built yet).
+:Status: Open.
+
+R3. Position-tied errors and the H2 row
+---------------------------------------
+
+:Failing case: At 400 MHz with a cell sigma of 2 to 2.5 % of T/8, a 3 ps error on the reference-fed position leaves H2 after DSC near -57 dBc. The median gain is then 12 to 16 dB, and 0 to 3 of 40 samples reach 20 dB where 21 are needed. A static phase error ε stretches the line to T + ε and adds (p + 1) ε / 8 at position p, and 10 ps of it leaves about 4 dB of gain. The last tap also drove the selected multiplexer gate and node, a load no other tap carried. The first mc_taps ran the open line with an ideal search to exactly T, so it saw none of these errors.
+:Fix: All errors tied to a position, the static phase error included, share a budget of 1 ps at 400 MHz. Every tap drives an identical feedback buffer ahead of the multiplexer, ref_line is driven by a replica of the cell's output inverter, and mc_taps runs the closed loop (dsc_dll).
+:Covered by: The h2_dsc row of the mc_taps bench (not built yet), and a unit test of the leakage code in the theory module against the closed form for a single position error and for a ramp (not built yet).
+:Status: Open. S2 adds an error of this kind that the bench as first described would miss.
+
+R4. Control-voltage headroom
+----------------------------
+
+:Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
+:Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
+:Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
+:Status: In progress at cell level, open for the block. The characterization uses an ideal bias in place of bias_gen, so its window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
+
+R5. Charge sharing in the pump
+------------------------------
+
+:Failing case: The source node of a current-steering branch (about 5 fF) toggles between the potential of the dummy branch and vctrl. Lock points spread over 100 mV across corners and frequencies, and with the dummy fixed in the middle the offset reaches 2 x 0.5 ps/mV x 50 mV = 50 ps at 10 uA (12.5 ps at 40 uA). This comes on top of the rest of the phase error budget.
+:Fix: A unity-gain follower keeps the idle nodes at vctrl, with an offset small enough for 1 ps. The reset overlap is at most 200 ps at ss_hot, and the loop gain per cycle stays between 0.2 and 0.5.
+:Covered by: The phase_error rows at every corner (lock bench, not built yet), and a charge-pump bench that sweeps vctrl over the window and prints the up/down mismatch and the charge per cycle (not built yet).
+:Status: Open.
+
+R6. CI time
+-----------
+
+:Failing case: The lock bench was counted low, and at 250 ns for every run it takes 34.7 core minutes rather than 28. A fault on a phase_error row that spans three frequencies runs nine points, not six. signoff runs the faults after every other check, each on one core, and the cell list adds up to about 335 transistors. Together these put CI at 54 to 77 minutes on 2 cores.
+:Fix: phase_error is split by frequency and the fault is placed on phase_error_600. A higher loop gain lets the lock bench stop at 80 cycles, and mc_taps settles in 12 cycles and spends two cycles per state with the pump held. The budget now comes to about 50.5 minutes. The cost per transistor is an estimate from a device chain, so the budget is redone from the first extracted runs before the benches are fixed.
+:Covered by: .ci/run, which prints its wall time per phase (build, tests, signoff), and the timing of the first extracted delay_cell transient. The first extracted lock run and mc_taps sample are timed once those benches exist (not built yet), and the times go into a report.
+:Status: In progress.
+
+R7. SKY130 in the time budget
+-----------------------------
+
+:Failing case: Running the SKY130 table in CI adds lock at 200 MHz over three corners and 40 mismatch samples at 5 ns a cycle. This was counted at about 40 core minutes, which does not fit beside SG13G2 within 60 minutes on 2 cores. S3 puts the figure nearer 73 core minutes.
+:Fix: Until release 3 the SKY130 table is measured outside CI (make characterize) and reported with its run named. Release 3 redoes the budget before its configuration joins CI.
+:Covered by: The SKY130 characterization report and the release 3 budget (both not built yet), with the SKY130 rows on the pending list until release 3.
+:Status: Open.
+
+R8. Pulse duty at the fast corner
+---------------------------------
+
+:Failing case: A pulse is as wide as the spacing to the next tap less the dead time g. With a 15 ps phase error and a 3 ps position error, the spacing at the last position is T/8 + 15.75 ps. With g = 15 ps the pulse is then T/8 + 0.75 ps wide (duty 0.1253 at ff_cold and 400 MHz). Mismatch adds about 7 ps of spacing sigma on real parts.
+:Fix: The dead time is at least 25 ps at ff_cold, and errors tied to a position are held to the 1 ps budget of R3.
+:Covered by: The pulse_duty rows of the lock bench, and the pulse duty printed by the mc_taps bench over the mismatch spread (pulse_gen and both benches not built yet).
+:Status: Open.
+
+R9. Tap-load rule against the floorplan
+---------------------------------------
+
+:Failing case: With the pairs in one row in order 0 to 7 at a pitch of at least 6 um, the wire that closes the ring from cell 7 to cell 0 is at least 40 um long. That adds about 3.6 fF on Metal2 to a tap load of 15 to 20 fF, 18 to 24 % above the neighbouring taps where the rule allows 5 %.
+:Fix: The line is placed in the folded order 0, 7, 1, 6, 2, 5, 3, 4 with every link padded to two pitches, and the routes to the feedback buffers have equal length.
+:Covered by: The layout rule script on the built delay_line, with a planted case just past 5 % (both not built yet).
+:Status: Open.
+
+R10. Start-up mask
+------------------
+
+:Failing case: A counter at the ref pin that clears the PFD for the first two edges can release it before the second edge has crossed the dummy path. The PFD then pairs the edges with the reference first and drives the loop to the minimum-delay rail.
+:Fix: The mask counter is clocked from the reference input of the PFD itself, after the dummy path.
+:Covered by: The lock bench from reset at every corner, and a start-up bench in which ref starts in mid-cycle (both not built yet).
+:Status: Open.
+
+R11. Small definitions
+----------------------
+
+:Failing case: spacing8 was defined on tap[8], which does not exist. A gm/ID sweep of a PMOS with source and bulk at ground and VDS = +0.6 V forward-biases its drain junction.
+:Fix: The spacing figures are defined by position in the specification. PMOS devices are swept with source and bulk at VDD and negative VGS and VDS.
+:Covered by: The gm/ID comparison test, run on a PMOS as well as an NMOS (gm/ID tables not built yet).
+:Status: Open. The spacing definition is already corrected in the specification.
+
+S1. Rise and fall delay of the delay cell
+-----------------------------------------
+
+:Failing case: In the order first chosen for the cell (starved, restoring, starved, restoring), a rising input makes both starved outputs fall, so both slow transitions are limited by the NMOS starving device. A falling input sees two PMOS-limited transitions. The loop sets only the rising delay. If falling edges are 20 % slower, then in state 0 at lock tap[7] falls at 0.70T and tap[0] at 0.65T. p[7] fires a second time from 0.65T to 0.70T, inside p[4] (0.625T to 0.75T), and two mixer switches conduct together. In the same first-order model the second pulse appears once the falling delay exceeds the rising delay by about 1/7 (14 %), and a little earlier with the dead time of pulse_gen.
+:Fix: The cell is ordered starved, starved, restoring, restoring. Every edge then passes one NMOS-starved and one PMOS-starved transition, and the rising and falling delays track each other.
+:Covered by: The first characterization of delay_cell, which compares its rising and falling delays. Both figures go into the characterization report.
+:Status: In progress. The order is fixed in the delay_cell netlist, and the characterization is being built.
+
+S2. Pump switching during the state sweep
+-----------------------------------------
+
+:Failing case: mc_taps holds the charge pump through the state sweep. In use the pump is live and switches at the same point of every period, so any disturbance it puts on vctrl falls on the same positions (mainly position 0) in every state, and rotation cannot cancel it. Because the charge nets to zero over the cycle, the loop does not correct it either. For example, let down turn on and off 30 ps before up, with an overlap of 150 ps and a loop gain of 0.5. vctrl is then displaced by the equivalent of 15 ps of line delay for 150 ps, which is 1.9 ps per cell. The cell delaying in that window (312.5 ps at 400 MHz) takes about half of it, 0.9 ps, nearly the whole 1 ps budget of R3.
+:Fix: One nominal run measures the tap times of every state with the pump live and with it held. The difference is added to every Monte Carlo sample before the DFT, and it counts against the 1 ps position budget.
+:Covered by: The mc_taps bench (not built yet). The rule goes into the description of the bench when it is built.
+:Status: Open.
+
+S3. CI time with SKY130 in release 3
+------------------------------------
+
+:Failing case: SG13G2 alone is budgeted at 95 core minutes, 50.5 minutes on 2 cores. At 200 MHz with 340 transistors at 1.9 ms per transistor and simulated nanosecond, mc_taps takes 40 samples x 28 cycles x 5 ns, or 60 core minutes, and lock takes 3 corners x 80 cycles x 5 ns, or 13 core minutes. SKY130 therefore costs about 73 core minutes rather than 40, and CI comes to about 87 minutes on 2 cores before the SKY130 layout checks. The arithmetic holds (60.3 and 12.9 core minutes, and 50.5 + 73.2 / 2 = 87.1 minutes). Even the binding lock_200 row alone would bring CI to 57 minutes before those checks. If the SKY130 layout checks cost what the SG13G2 ones do (5 minutes on 2 cores), about 64 core minutes must come out, nearly half of the 134 core minutes that the lock and mc_taps benches of both kits take. All of these figures rest on the device-chain estimate that R6 replaces with timed runs.
+:Fix: Both configurations are budgeted together before the benches are fixed. Simulated cycles or the cost per run are cut, keeping every row, every corner and all 40 samples, until the total is below 60 minutes.
+:Covered by: The release 3 budget (not built yet), redone from the timed runs of R6.
+:Status: Open.

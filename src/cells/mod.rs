@@ -1,0 +1,167 @@
+use anyhow::{ensure, Result};
+
+use crate::design::Description;
+use crate::layout::cell::{finger, Finger, Slice};
+use crate::netlist::{Circuit, Kind, Mos};
+
+pub const NAMES: &[&str] = &["rotation_switch", "delay_cell"];
+
+pub fn build(description: &Description, name: &str) -> Result<(Circuit, Vec<Slice>)> {
+    match name {
+        "rotation_switch" => rotation_switch(description),
+        "delay_cell" => delay_cell(description),
+        _ => anyhow::bail!("no cell named {name}"),
+    }
+}
+
+struct Devices<'a> {
+    description: &'a Description,
+    cell: &'static str,
+    list: Vec<Mos>,
+}
+
+impl Devices<'_> {
+    fn add(&mut self, name: &str, kind: Kind, drain: &str, gate: &str, source: &str) -> Result<()> {
+        let size = self.description.size(self.cell, name)?;
+        self.list.push(Mos {
+            name: name.into(),
+            kind,
+            drain: drain.into(),
+            gate: gate.into(),
+            source: source.into(),
+            w_um: size.w,
+            l_um: size.l,
+            fingers: size.fingers,
+        });
+        Ok(())
+    }
+
+    fn fingers(&self, name: &str) -> u32 {
+        self.list.iter().find(|device| device.name == name).map_or(0, |device| device.fingers)
+    }
+
+    /// Devices in series from the rail outwards, finger by finger, every other finger mirrored
+    /// so that neighbours share their diffusion.
+    fn series(&self, names: &[&str]) -> Result<Vec<Finger>> {
+        let count = self.fingers(names[0]);
+        for name in names {
+            ensure!(self.fingers(name) == count, "{}: the devices of a series stack need equal finger counts", self.cell);
+        }
+        let mut row = Vec::new();
+        for index in 0..count {
+            if index % 2 == 0 {
+                row.extend(names.iter().map(|name| finger(name, false)));
+            } else {
+                row.extend(names.iter().rev().map(|name| finger(name, true)));
+            }
+        }
+        Ok(row)
+    }
+}
+
+fn circuit(name: &str, ports: &[&str], devices: Vec<Mos>) -> Circuit {
+    Circuit {
+        name: name.into(),
+        ports: ports.iter().map(|port| port.to_string()).collect(),
+        vdd: "vdd".into(),
+        vss: "vss".into(),
+        devices,
+    }
+}
+
+/// sel high passes ref, sel low passes prev.
+fn rotation_switch(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
+    let mut devices = Devices { description, cell: "rotation_switch", list: Vec::new() };
+    devices.add("mp_inv", Kind::Pmos, "selb", "sel", "vdd")?;
+    devices.add("mn_inv", Kind::Nmos, "selb", "sel", "vss")?;
+    devices.add("mp_prev", Kind::Pmos, "out", "sel", "prev")?;
+    devices.add("mn_prev", Kind::Nmos, "out", "selb", "prev")?;
+    devices.add("mp_ref", Kind::Pmos, "out", "selb", "ref")?;
+    devices.add("mn_ref", Kind::Nmos, "out", "sel", "ref")?;
+
+    // the ref gate pair sits in slices of its own: sharing columns with the prev pair would ask
+    // sel and selb to pass each other in the channel
+    let slices = vec![
+        Slice { pmos: devices.series(&["mp_inv"])?, nmos: devices.series(&["mn_inv"])? },
+        Slice { pmos: devices.series(&["mp_prev"])?, nmos: devices.series(&["mn_prev"])? },
+        Slice { pmos: devices.series(&["mp_ref"])?, nmos: Vec::new() },
+        Slice { pmos: Vec::new(), nmos: devices.series(&["mn_ref"])? },
+    ];
+    Ok((circuit("rotation_switch", &["prev", "ref", "sel", "out", "vdd", "vss"], devices.list), slices))
+}
+
+/// Two starved inverters, then two restoring inverters. With the starved stages next to each
+/// other every edge passes one NMOS-starved and one PMOS-starved transition.
+fn delay_cell(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
+    let mut devices = Devices { description, cell: "delay_cell", list: Vec::new() };
+    let mut slices = Vec::new();
+    for (stage, input, output) in [(1, "in", "n1"), (2, "n1", "n2")] {
+        let (upper, lower) = (format!("x{stage}p"), format!("x{stage}n"));
+        devices.add(&format!("mp_bias{stage}"), Kind::Pmos, &upper, "vbp", "vdd")?;
+        devices.add(&format!("mp{stage}"), Kind::Pmos, output, input, &upper)?;
+        devices.add(&format!("mn{stage}"), Kind::Nmos, output, input, &lower)?;
+        devices.add(&format!("mn_bias{stage}"), Kind::Nmos, &lower, "vbn", "vss")?;
+        let pmos = [format!("mp_bias{stage}"), format!("mp{stage}")];
+        let nmos = [format!("mn_bias{stage}"), format!("mn{stage}")];
+        slices.push(Slice {
+            pmos: devices.series(&[pmos[0].as_str(), pmos[1].as_str()])?,
+            nmos: devices.series(&[nmos[0].as_str(), nmos[1].as_str()])?,
+        });
+    }
+    for (stage, input, output) in [(3, "n2", "n3"), (4, "n3", "out")] {
+        devices.add(&format!("mp{stage}"), Kind::Pmos, output, input, "vdd")?;
+        devices.add(&format!("mn{stage}"), Kind::Nmos, output, input, "vss")?;
+        slices.push(Slice {
+            pmos: devices.series(&[format!("mp{stage}").as_str()])?,
+            nmos: devices.series(&[format!("mn{stage}").as_str()])?,
+        });
+    }
+    Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), slices))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn description() -> Description {
+        Description::from_file(Path::new("designs/ihp_sg13g2.toml")).unwrap()
+    }
+
+    #[test]
+    fn delay_cell_does_not_invert() {
+        let (cell, _) = build(&description(), "delay_cell").unwrap();
+        for level in [false, true] {
+            let levels = cell.logic_levels(&[("in", level), ("vbn", true), ("vbp", false)]).unwrap();
+            assert_eq!(levels["out"], Some(level), "delay_cell output for input {level}");
+        }
+    }
+
+    #[test]
+    fn starved_stages_alternate() {
+        // a rising input must pass one NMOS-starved and one PMOS-starved transition
+        let (cell, _) = build(&description(), "delay_cell").unwrap();
+        let first = cell.logic_levels(&[("in", true), ("vbn", true), ("vbp", false)]).unwrap();
+        assert_eq!(first["n1"], Some(false));
+        assert_eq!(first["n2"], Some(true));
+        let starved: Vec<&str> = cell.devices.iter().filter(|device| device.gate.starts_with("vb")).map(|device| device.drain.as_str()).collect();
+        assert_eq!(starved, ["x1p", "x1n", "x2p", "x2n"]);
+    }
+
+    #[test]
+    fn rotation_switch_selects() {
+        let (cell, _) = build(&description(), "rotation_switch").unwrap();
+        let levels = cell.logic_levels(&[("sel", true), ("ref", true), ("prev", false)]).unwrap();
+        assert_eq!(levels["out"], Some(true));
+        let levels = cell.logic_levels(&[("sel", false), ("ref", true), ("prev", false)]).unwrap();
+        assert_eq!(levels["out"], Some(false));
+    }
+
+    #[test]
+    fn missing_size_fails() {
+        let text = std::fs::read_to_string("designs/ihp_sg13g2.toml").unwrap().replace("mn_ref =", "mn_reference =");
+        let description = Description::parse(&text).unwrap();
+        let error = build(&description, "rotation_switch").unwrap_err().to_string();
+        assert!(error.contains("no size for rotation_switch.mn_ref"), "{error}");
+    }
+}

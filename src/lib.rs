@@ -1,0 +1,6 @@
+pub mod cells;
+pub mod design;
+pub mod kit;
+pub mod layout;
+pub mod lef;
+pub mod netlist;

@@ -1,0 +1,272 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+use anyhow::{bail, ensure, Result};
+
+use crate::kit::Kit;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Nmos,
+    Pmos,
+}
+
+#[derive(Debug, Clone)]
+pub struct Mos {
+    pub name: String,
+    pub kind: Kind,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+}
+
+impl Mos {
+    pub fn finger_w_um(&self) -> f64 {
+        self.w_um / self.fingers as f64
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Circuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub vdd: String,
+    pub vss: String,
+    pub devices: Vec<Mos>,
+}
+
+impl Circuit {
+    pub fn device(&self, name: &str) -> Option<&Mos> {
+        self.devices.iter().find(|device| device.name == name)
+    }
+
+    pub fn bulk(&self, kind: Kind) -> &str {
+        match kind {
+            Kind::Nmos => &self.vss,
+            Kind::Pmos => &self.vdd,
+        }
+    }
+
+    /// Every net with the number of device terminals on it (bulk excluded).
+    pub fn net_loads(&self) -> BTreeMap<String, usize> {
+        let mut loads = BTreeMap::new();
+        for device in &self.devices {
+            for net in [&device.drain, &device.gate, &device.source] {
+                *loads.entry(net.clone()).or_insert(0) += 1;
+            }
+        }
+        loads
+    }
+
+    pub fn check(&self, kit: &Kit) -> Result<()> {
+        ensure!(!self.devices.is_empty(), "{} has no devices", self.name);
+        let mut names = BTreeSet::new();
+        let ports: BTreeSet<&String> = self.ports.iter().collect();
+        ensure!(ports.len() == self.ports.len(), "{} lists a port twice", self.name);
+        ensure!(ports.contains(&self.vdd) && ports.contains(&self.vss), "{} must have its supplies as ports", self.name);
+        for device in &self.devices {
+            ensure!(names.insert(&device.name), "{}: device {} appears twice", self.name, device.name);
+            let limits = match device.kind {
+                Kind::Nmos => &kit.devices.nmos,
+                Kind::Pmos => &kit.devices.pmos,
+            };
+            ensure!(device.fingers >= 1, "{}.{}: fingers must be at least 1", self.name, device.name);
+            ensure!(
+                device.l_um >= limits.min_l_um - 1e-9,
+                "{}.{}: l = {} um is below the kit's {} um",
+                self.name, device.name, device.l_um, limits.min_l_um
+            );
+            ensure!(
+                device.finger_w_um() >= limits.min_w_um - 1e-9,
+                "{}.{}: {} um per finger is below the kit's {} um",
+                self.name, device.name, device.finger_w_um(), limits.min_w_um
+            );
+            for net in [&device.drain, &device.gate, &device.source] {
+                ensure!(is_net_name(net), "{}.{}: '{net}' is not a net name", self.name, device.name);
+            }
+        }
+        let loads = self.net_loads();
+        for port in &self.ports {
+            if port != &self.vdd && port != &self.vss && !loads.contains_key(port) {
+                bail!("{}: port {port} connects to nothing", self.name);
+            }
+        }
+        for (net, count) in &loads {
+            if *count < 2 && !ports.contains(net) {
+                bail!("{}: net {net} has a single terminal", self.name);
+            }
+        }
+        Ok(())
+    }
+
+    /// The subcircuit in SPICE, with the kit's device models.
+    pub fn to_spice(&self, kit: &Kit) -> Result<String> {
+        self.check(kit)?;
+        let mut text = String::new();
+        writeln!(text, ".subckt {} {}", self.name, self.ports.join(" "))?;
+        for device in &self.devices {
+            let model = match device.kind {
+                Kind::Nmos => &kit.devices.nmos.model,
+                Kind::Pmos => &kit.devices.pmos.model,
+            };
+            writeln!(
+                text,
+                "X{} {} {} {} {} {} w={}u l={}u ng={}",
+                device.name,
+                device.drain,
+                device.gate,
+                device.source,
+                self.bulk(device.kind),
+                model,
+                um(device.w_um),
+                um(device.l_um),
+                device.fingers
+            )?;
+        }
+        writeln!(text, ".ends {}", self.name)?;
+        Ok(text)
+    }
+
+    /// Static logic levels by switch-level evaluation: a net takes the level of the fixed nets
+    /// that it reaches through conducting devices. None where no fixed net is reached.
+    pub fn logic_levels(&self, inputs: &[(&str, bool)]) -> Result<BTreeMap<String, Option<bool>>> {
+        let mut fixed: BTreeMap<String, bool> = BTreeMap::new();
+        fixed.insert(self.vdd.clone(), true);
+        fixed.insert(self.vss.clone(), false);
+        for (net, level) in inputs {
+            ensure!(self.ports.iter().any(|port| port == net), "{}: {net} is not a port", self.name);
+            fixed.insert(net.to_string(), *level);
+        }
+        let mut levels: BTreeMap<String, Option<bool>> =
+            self.net_loads().keys().map(|net| (net.clone(), fixed.get(net).copied())).collect();
+        loop {
+            let mut changed = false;
+            let nets: Vec<String> = levels.iter().filter(|(_, level)| level.is_none()).map(|(net, _)| net.clone()).collect();
+            for start in nets {
+                let mut seen = BTreeSet::from([start.clone()]);
+                let mut queue = vec![start.clone()];
+                let mut reached = BTreeSet::new();
+                while let Some(net) = queue.pop() {
+                    for device in &self.devices {
+                        let conducting = match (device.kind, levels[&device.gate]) {
+                            (Kind::Nmos, Some(level)) => level,
+                            (Kind::Pmos, Some(level)) => !level,
+                            _ => false,
+                        };
+                        if !conducting {
+                            continue;
+                        }
+                        let other = if device.drain == net {
+                            &device.source
+                        } else if device.source == net {
+                            &device.drain
+                        } else {
+                            continue;
+                        };
+                        if let Some(level) = fixed.get(other) {
+                            reached.insert(*level);
+                        } else if seen.insert(other.clone()) {
+                            queue.push(other.clone());
+                        }
+                    }
+                }
+                match reached.len() {
+                    0 => {}
+                    1 => {
+                        let level = *reached.iter().next().unwrap();
+                        for net in seen {
+                            levels.insert(net, Some(level));
+                        }
+                        changed = true;
+                    }
+                    _ => bail!("{}: net {start} is driven both high and low", self.name),
+                }
+                if changed {
+                    break;
+                }
+            }
+            if !changed {
+                return Ok(levels);
+            }
+        }
+    }
+}
+
+fn is_net_name(net: &str) -> bool {
+    !net.is_empty() && net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '[' || c == ']')
+}
+
+fn um(value: f64) -> String {
+    let text = format!("{:.3}", value);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inverter() -> Circuit {
+        Circuit {
+            name: "inv".into(),
+            ports: vec!["a".into(), "y".into(), "vdd".into(), "vss".into()],
+            vdd: "vdd".into(),
+            vss: "vss".into(),
+            devices: vec![
+                Mos { name: "mp".into(), kind: Kind::Pmos, drain: "y".into(), gate: "a".into(), source: "vdd".into(), w_um: 1.0, l_um: 0.13, fingers: 1 },
+                Mos { name: "mn".into(), kind: Kind::Nmos, drain: "y".into(), gate: "a".into(), source: "vss".into(), w_um: 0.5, l_um: 0.13, fingers: 1 },
+            ],
+        }
+    }
+
+    #[test]
+    fn inverter_inverts() {
+        let cell = inverter();
+        assert_eq!(cell.logic_levels(&[("a", true)]).unwrap()["y"], Some(false));
+        assert_eq!(cell.logic_levels(&[("a", false)]).unwrap()["y"], Some(true));
+    }
+
+    #[test]
+    fn spice_line() {
+        let kit = Kit::by_name("ihp-sg13g2").unwrap();
+        let text = inverter().to_spice(&kit).unwrap();
+        assert!(text.contains("Xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1"), "{text}");
+        assert!(text.starts_with(".subckt inv a y vdd vss\n"));
+    }
+
+    #[test]
+    fn narrow_finger_fails() {
+        let kit = Kit::by_name("ihp-sg13g2").unwrap();
+        let mut cell = inverter();
+        cell.devices[1].w_um = 0.28;
+        cell.devices[1].fingers = 2;
+        let error = cell.to_spice(&kit).unwrap_err().to_string();
+        assert!(error.contains("per finger is below"), "{error}");
+    }
+
+    #[test]
+    fn short_gate_fails() {
+        let kit = Kit::by_name("ihp-sg13g2").unwrap();
+        let mut cell = inverter();
+        cell.devices[0].l_um = 0.125;
+        assert!(cell.to_spice(&kit).is_err());
+    }
+
+    #[test]
+    fn dangling_net_fails() {
+        let kit = Kit::by_name("ihp-sg13g2").unwrap();
+        let mut cell = inverter();
+        cell.devices[0].drain = "y_typo".into();
+        let error = cell.to_spice(&kit).unwrap_err().to_string();
+        assert!(error.contains("single terminal"), "{error}");
+    }
+
+    #[test]
+    fn fight_is_an_error() {
+        let mut cell = inverter();
+        cell.devices[1].gate = "vdd".into();
+        assert!(cell.logic_levels(&[("a", false)]).is_err());
+    }
+}
