@@ -1,0 +1,98 @@
+use std::path::Path;
+
+use spectral_taps::cells;
+use spectral_taps::design::Description;
+use spectral_taps::kit::Kit;
+use spectral_taps::layout::cell::{draw, finger, Slice};
+use spectral_taps::netlist::Kind;
+
+fn description() -> Description {
+    Description::from_file(Path::new("designs/ihp_sg13g2.toml")).unwrap()
+}
+
+fn message(error: anyhow::Error) -> String {
+    format!("{error:#}")
+}
+
+#[test]
+fn missing_description_fails() {
+    let error = message(Description::from_file(Path::new("tests/cases/no_such_description.toml")).unwrap_err());
+    assert!(error.contains("cannot read description"), "{error}");
+}
+
+#[test]
+fn garbled_description_fails() {
+    let error = message(Description::from_file(Path::new("tests/cases/description_garbled.toml")).unwrap_err());
+    assert!(error.contains("is garbled"), "{error}");
+}
+
+#[test]
+fn one_tap_line_is_refused() {
+    let error = message(Description::from_file(Path::new("tests/cases/description_one_tap.toml")).unwrap_err());
+    assert!(error.contains("at least 2 taps"), "{error}");
+}
+
+#[test]
+fn description_for_nokit_is_refused() {
+    let description = Description::from_file(Path::new("tests/cases/description_nokit.toml")).unwrap();
+    let error = message(Kit::by_name(&description.kit).unwrap_err());
+    assert!(error.contains("unknown kit 'nokit'"), "{error}");
+}
+
+#[test]
+fn every_port_has_a_labelled_pin() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    for name in cells::NAMES {
+        let (circuit, slices) = cells::build(&description(), name).unwrap();
+        let layout = draw(&kit, &circuit, &slices, None).unwrap();
+        for port in &circuit.ports {
+            assert!(layout.pins.iter().any(|pin| &pin.net == port), "{name}: no pin for {port}");
+            assert!(layout.labels.iter().any(|label| &label.text == port), "{name}: no label for {port}");
+        }
+    }
+}
+
+#[test]
+fn cells_share_the_frame_they_are_given() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
+    let natural = draw(&kit, &circuit, &slices, None).unwrap();
+    let framed = draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height + 1000 })).unwrap();
+    assert_eq!(framed.height, natural.height + 1000);
+    let error = message(draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height - 5 })).unwrap_err());
+    assert!(error.contains("needs a height"), "{error}");
+}
+
+#[test]
+fn crossing_trunks_are_refused() {
+    // both gate pairs of the switch in shared columns: sel must lie above selb and below it
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let (circuit, _) = cells::build(&description(), "rotation_switch").unwrap();
+    let slices = vec![
+        Slice { pmos: vec![finger("mp_inv", false)], nmos: vec![finger("mn_inv", false)] },
+        Slice { pmos: vec![finger("mp_prev", false)], nmos: vec![finger("mn_prev", false)] },
+        Slice { pmos: vec![finger("mp_ref", false)], nmos: vec![finger("mn_ref", false)] },
+    ];
+    let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
+    assert!(error.contains("crossing trunks"), "{error}");
+}
+
+#[test]
+fn unplaced_finger_is_refused() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let (circuit, mut slices) = cells::build(&description(), "delay_cell").unwrap();
+    slices.pop();
+    let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
+    assert!(error.contains("fingers but 0 are placed"), "{error}");
+}
+
+#[test]
+fn device_in_wrong_strip_is_refused() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let (circuit, mut slices) = cells::build(&description(), "rotation_switch").unwrap();
+    let first = &mut slices[0];
+    std::mem::swap(&mut first.pmos, &mut first.nmos);
+    assert_eq!(circuit.device("mp_inv").unwrap().kind, Kind::Pmos);
+    let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
+    assert!(error.contains("wrong strip"), "{error}");
+}
