@@ -15,6 +15,8 @@ cells: $(BIN)
 
 test:
 	$(CARGO) test --release --locked
+	mkdir -p build
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: cells
 	signoff run $(SIGNOFF_CONFIG)
@@ -26,6 +28,10 @@ pending:
 check: test cells
 	@$(MAKE) --no-print-directory pending
 	signoff run $(SIGNOFF_CONFIG)
+
+characterize: cells
+	signoff extract $(SIGNOFF_CONFIG) rotation_switch delay_cell
+	python3 benches/cell_delay.py build/extracted/rotation_switch.spice build/extracted/delay_cell.spice --jobs 3 --out build/cell_delay/extracted.txt --run-dir build/cell_delay/extracted
 
 clean:
 	rm -rf build

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Delay of rotation_switch plus delay_cell against vctrl at the SG13G2 corners.
-
-usage: benches/cell_delay.py [options] NETLIST [NETLIST ...]
-
-The netlists must define rotation_switch (prev ref sel out vdd vss) and
-delay_cell (in out vbn vbp vdd vss). Every point runs ngspice once, on one
-thread, in its own folder under the run folder. The script exits non-zero
-when a run fails or a delay cannot be measured, and then writes no table.
-"""
+"""Delay of rotation_switch plus delay_cell against vctrl at the SG13G2 corners."""
 
 import argparse
 import concurrent.futures
@@ -17,7 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-BENCH = Path(__file__).resolve().parent / "cell_delay.sp"
+BENCHES = Path(__file__).resolve().parent
+DECK = BENCHES / "cell_delay.sp"
+RUN_DECK = BENCHES / "run_deck.sh"
 
 CORNERS = {
     "tt": ("mos_tt", 1.20, 27),
@@ -28,9 +22,11 @@ CORNERS = {
 WINDOW_MARGIN = 0.30
 VCTRL_STEP = 0.05
 START = 0.1e-9
-FIRST_HALF = 1e-9
-LONGEST_HALF = 2e-6
+TAIL = 20e-12
+SHORTEST_HALF = 1e-9
+LONGEST_HALF = 300e-9
 BENCH_TRANSISTORS = 4
+MEASURE_FAILED = 3
 
 
 class BenchError(Exception):
@@ -38,152 +34,176 @@ class BenchError(Exception):
 
 
 def window(vdd):
-    low, high = WINDOW_MARGIN, round(vdd - WINDOW_MARGIN, 3)
+    high = round(vdd - WINDOW_MARGIN, 3)
     points = []
-    k = 0
-    while low + k * VCTRL_STEP < high - 1e-6:
-        points.append(round(low + k * VCTRL_STEP, 3))
-        k += 1
-    points.append(high)
-    return points
+    vctrl = WINDOW_MARGIN
+    while vctrl < high - 1e-6:
+        points.append(round(vctrl, 3))
+        vctrl += VCTRL_STEP
+    return points + [high]
 
 
-def count_transistors(netlists):
-    per_cell = {}
+def subcircuits(netlists):
+    cells = {}
     cell = None
     for path in netlists:
         for line in Path(path).read_text().splitlines():
             words = line.lower().split()
-            if not words:
+            if not words or words[0].startswith("*"):
                 continue
             if words[0] == ".subckt":
                 cell = words[1]
-                per_cell[cell] = 0
+                cells[cell] = []
             elif words[0] == ".ends":
                 cell = None
-            elif cell and words[0][0] in "xm" and any(w.startswith("sg13_lv_") for w in words):
-                per_cell[cell] += 1
+            elif cell:
+                cells[cell].append(words)
+    return cells
+
+
+def count_transistors(cells):
+    per_cell = {name: sum(1 for words in lines if words[0][0] in "xm"
+                          and any(w.startswith("sg13_lv_") for w in words))
+                for name, lines in cells.items()}
     for name in ("rotation_switch", "delay_cell"):
         if not per_cell.get(name):
-            raise BenchError(f"no transistors found in subcircuit {name}")
+            raise BenchError(f"no sg13_lv transistors found in subcircuit {name}")
     return 3 * (per_cell["rotation_switch"] + per_cell["delay_cell"]) + BENCH_TRANSISTORS
 
 
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    return "\n".join([
-        "set num_threads=1",
-        "set rndseed=1",
-        f"osdi {osdi / 'psp103.osdi'}",
-        f"osdi {osdi / 'psp103_nqs.osdi'}",
-        "",
-    ])
+def stage_path(cells):
+    # stage outputs n1, n2, ... alternate in polarity, and a cell that does not invert has an odd number
+    found = {int(word[1:]) for words in cells.get("delay_cell", [])
+             for word in words[1:] if re.fullmatch(r"n[1-9][0-9]*", word)}
+    count = len(found)
+    if not found or found != set(range(1, count + 1)) or count % 2 == 0:
+        raise BenchError("--stages needs a delay_cell with internal nodes n1 to nK, K odd,"
+                         f" found {sorted(found) or 'none'}")
+    nodes = [("tap0", False), ("in1", False)]
+    nodes += [(f"xcell.n{k}", k % 2 == 1) for k in range(1, count + 1)]
+    nodes.append(("tap1", False))
+    names = ["switch"] + [f"stage{k}" for k in range(1, count + 2)]
+    return list(zip(names, nodes, nodes[1:]))
 
 
-def run_point(folder, pdk_root, netlists, corner, vctrl, half):
+def stage_measures(vdd, stages):
+    lines = []
+    for edge in ("rise", "fall"):
+        for name, start, end in stages:
+            directions = ["fall" if (edge == "rise") == inverted else "rise" for _, inverted in (start, end)]
+            lines.append(f".meas tran {name}_{edge} trig v({start[0]}) val={vdd / 2} {directions[0]}=1"
+                         f" targ v({end[0]}) val={vdd / 2} {directions[1]}=1")
+    return lines
+
+
+def run_point(folder, netlists, corner, vctrl, half, stages):
     section, vdd, temp = CORNERS[corner]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    lines = [f".lib {models} {section}", f".temp {temp}"]
+    lines = [f".lib cornerMOSlv.lib {section}", f".temp {temp}"]
     lines += [f".include {Path(n).resolve()}" for n in netlists]
-    lines.append(f".param vsupply={vdd} vctrl={vctrl} start={START:.6g} half={half:.6g}")
+    stop = START + 2 * half + TAIL
+    lines.append(f".param vsupply={vdd} vctrl={vctrl} start={START:.6g} half={half:.6g} stop={stop:.6g}")
+    if stages:
+        lines += stage_measures(vdd, stages)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.spice").write_text("\n".join(lines) + "\n")
 
-    result = subprocess.run(["ngspice", "-b", str(BENCH)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{corner} vctrl={vctrl}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-    for line in log.splitlines():
-        if "error" in line.lower() and "measure" not in line.lower():
-            raise BenchError(f"{corner} vctrl={vctrl}: {line.strip()}")
-
-    values = {}
-    for name in ("delay_rise", "delay_fall", "tap1_before_fall", "tap1_at_end"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if match:
-            values[name] = float(match.group(1))
-    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    result = subprocess.run([str(RUN_DECK), str(DECK), str(folder)], capture_output=True, text=True)
+    if result.returncode not in (0, MEASURE_FAILED):
+        raise BenchError(f"{corner} vctrl={vctrl}: {result.stderr.strip()}")
+    log = (folder / "ngspice.log").read_text()
+    values = {name: float(number) for name, number in
+              re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+    cpu = re.search(r"^Transient analysis time\s*=\s*(\S+)", log, re.MULTILINE)
     values["cpu"] = float(cpu.group(1)) if cpu else float("nan")
+    values["sim_ns"] = stop * 1e9
     return values
 
 
 def settled(values, vdd):
-    return (
-        "delay_rise" in values and "delay_fall" in values
-        and values.get("tap1_before_fall", 0.0) > 0.9 * vdd
-        and values.get("tap1_at_end", vdd) < 0.1 * vdd
-    )
+    # the falling edge only counts when tap1 had reached the rail before it and is back at the end
+    return ("delay_rise" in values and "delay_fall" in values
+            and values.get("tap1_before_fall", 0.0) > 0.9 * vdd
+            and values.get("tap1_at_end", vdd) < 0.1 * vdd)
 
 
-def sweep(corner, run_root, pdk_root, netlists):
+def sweep(corner, run_root, netlists, points, stages):
     vdd = CORNERS[corner][1]
     rows = []
     longest = 0.0
-    for vctrl in reversed(window(vdd)):
-        half = max(FIRST_HALF, 4 * longest)
+    for vctrl in sorted(points or window(vdd), reverse=True):
+        half = max(SHORTEST_HALF, 4 * longest)
+        folder = run_root / corner / f"vctrl_{vctrl:.3f}"
         while True:
-            folder = run_root / corner / f"vctrl_{vctrl:.3f}"
-            values = run_point(folder, pdk_root, netlists, corner, vctrl, half)
+            values = run_point(folder, netlists, corner, vctrl, half, stages)
             if settled(values, vdd):
                 break
             half *= 4
             if half > LONGEST_HALF:
-                raise BenchError(f"{corner} vctrl={vctrl}: no settled edge with a half period of {half / 4 * 1e9:.0f} ns, see {folder / 'ngspice.log'}")
-        rise, fall = values["delay_rise"], values["delay_fall"]
-        if not (rise > 0 and fall > 0):
-            raise BenchError(f"{corner} vctrl={vctrl}: delay not positive (rise {rise}, fall {fall})")
-        longest = max(rise, fall)
-        rows.append((vctrl, rise, fall, values["cpu"], (START + 2 * half) * 1e9))
-    return list(reversed(rows))
+                raise BenchError(f"{corner} vctrl={vctrl}: tap1 did not settle within a half period of"
+                                 f" {LONGEST_HALF * 1e9:.0f} ns, see {folder / 'ngspice.log'}")
+        if stages and not all(f"{name}_{edge}" in values for name, _, _ in stages for edge in ("rise", "fall")):
+            raise BenchError(f"{corner} vctrl={vctrl}: a stage delay was not measured, see {folder / 'ngspice.log'}")
+        if values["delay_rise"] <= 0 or values["delay_fall"] <= 0:
+            raise BenchError(f"{corner} vctrl={vctrl}: delay not positive, so tap1 does not follow tap0 (an inverting cell?)")
+        longest = max(values["delay_rise"], values["delay_fall"])
+        values["vctrl"] = vctrl
+        rows.append(values)
+    return sorted(rows, key=lambda row: row["vctrl"])
 
 
-def table(corner, rows, transistors):
+def table(corner, rows, transistors, stages):
     section, vdd, temp = CORNERS[corner]
-    text = [f"corner {corner} ({section}, vdd {vdd:.2f} V, {temp} C), {transistors} transistors",
-            f"{'vctrl_v':>8} {'rise_ps':>9} {'fall_ps':>9} {'mean_ps':>9} {'diff_ps':>8} {'sim_ns':>8} {'cpu_s':>7}"]
-    for vctrl, rise, fall, cpu, sim_ns in rows:
-        text.append(f"{vctrl:8.3f} {rise * 1e12:9.1f} {fall * 1e12:9.1f} {(rise + fall) / 2 * 1e12:9.1f}"
-                    f" {(rise - fall) * 1e12:8.1f} {sim_ns:8.1f} {cpu:7.2f}")
+    text = [f"corner {corner}: {section}, vdd {vdd:.2f} V, {temp} C, {transistors} transistors",
+            f"{'vctrl_v':>8} {'rise_ps':>8} {'fall_ps':>8} {'diff_ps':>8} {'sim_ns':>8} {'cpu_s':>7}"]
+    for row in rows:
+        rise, fall = row["delay_rise"] * 1e12, row["delay_fall"] * 1e12
+        text.append(f"{row['vctrl']:8.3f} {rise:8.1f} {fall:8.1f} {rise - fall:8.1f}"
+                    f" {row['sim_ns']:8.2f} {row['cpu']:7.2f}")
+    if stages:
+        text.append("")
+        text.append(f"stage delays of {corner} in ps, rise / fall of the cell input")
+        names = [name for name, _, _ in stages]
+        text.append(f"{'vctrl_v':>8} " + " ".join(f"{name:>13}" for name in names))
+        for row in rows:
+            cells = [f"{row[name + '_rise'] * 1e12:6.1f}/{row[name + '_fall'] * 1e12:6.1f}" for name in names]
+            text.append(f"{row['vctrl']:8.3f} " + " ".join(f"{cell:>13}" for cell in cells))
     return "\n".join(text) + "\n"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="delay of rotation_switch plus delay_cell against vctrl")
-    parser.add_argument("netlists", nargs="+", help="files defining rotation_switch and delay_cell")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlists", nargs="+", help="files that define rotation_switch and delay_cell")
     parser.add_argument("--out", default="build/cell_delay/cell_delay.txt", help="table file")
     parser.add_argument("--run-dir", default="build/cell_delay", help="folder for the ngspice runs")
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="corner to run, repeatable (default all)")
-    parser.add_argument("--vctrl", type=float, action="append", help="run only this vctrl, repeatable")
-    parser.add_argument("--jobs", type=int, default=1, help="corners run at once")
+    parser.add_argument("--corner", action="append", choices=list(CORNERS),
+                        help="corner to run, repeatable (default: all)")
+    parser.add_argument("--vctrl", type=float, action="append",
+                        help="control voltage to run, repeatable (default: the window in 50 mV steps)")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at the same time")
+    parser.add_argument("--stages", action="store_true",
+                        help="also measure the stage delays through the schematic nodes n1, n2, ... of delay_cell")
     args = parser.parse_args()
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("cell_delay: PDK_ROOT is not set")
     out = Path(args.out)
     out.unlink(missing_ok=True)
     run_root = Path(args.run_dir).resolve()
     corners = args.corner or list(CORNERS)
 
-    global window
-    if args.vctrl:
-        chosen = sorted(set(args.vctrl))
-        window = lambda vdd: chosen
-
     try:
-        transistors = count_transistors(args.netlists)
+        cells = subcircuits(args.netlists)
+        transistors = count_transistors(cells)
+        stages = stage_path(cells) if args.stages else None
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            jobs = {c: pool.submit(sweep, c, run_root, pdk_root, args.netlists) for c in corners}
-            results = {c: jobs[c].result() for c in corners}
+            jobs = {corner: pool.submit(sweep, corner, run_root, args.netlists, args.vctrl, stages)
+                    for corner in corners}
+            results = {corner: jobs[corner].result() for corner in corners}
     except (BenchError, OSError) as error:
         sys.exit(f"cell_delay: {error}")
 
     sources = ", ".join(os.path.relpath(Path(n).resolve()) for n in args.netlists)
-    text = f"cells from {sources}\ndelay from the switch input to the cell output, both at vdd/2\n\n"
-    text += "\n".join(table(c, results[c], transistors) for c in corners)
+    text = (f"cells: {sources}\n"
+            "delay from the switch input at vdd/2 to the cell output at vdd/2, prev input selected\n\n")
+    text += "\n".join(table(corner, results[corner], transistors, stages) for corner in corners)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text, end="")

@@ -2,6 +2,7 @@ cell_delay: rotation_switch plus delay_cell against vctrl
 * run.spice is written by cell_delay.py in the run folder: model section, temperature, cell netlists and the parameters below
 .include run.spice
 
+* feedback buffer input, output left open
 .subckt feedback_buffer in vdd vss
 Xmn out in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xmp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -13,13 +14,11 @@ vss vss 0 0
 vbn vbn 0 {vctrl}
 vbp vbp 0 {vsupply - vctrl}
 
-* the driving pair sits at the fast end of the window to keep slow points short
-* its output edge comes from the restoring inverters and hardly moves with bias
-vbn_drive vbn_drive 0 {vsupply - 0.3}
-vbp_drive vbp_drive 0 0.3
+* the driving pair runs at the bias under test, because a cell that ends in a starved
+* stage hands on an edge whose slope follows vctrl
 vsource source 0 pulse(0 {vsupply} {start} 20p 20p {half} {4*half})
 Xswitch_drive source vss vss in_drive vdd vss rotation_switch
-Xcell_drive in_drive tap0 vbn_drive vbp_drive vdd vss delay_cell
+Xcell_drive in_drive tap0 vbn vbp vdd vss delay_cell
 Xbuffer0 tap0 vdd vss feedback_buffer
 
 * pair under test, prev input selected
@@ -32,7 +31,7 @@ Xswitch_load tap1 vss vss in2 vdd vss rotation_switch
 Xcell_load in2 tap2 vbn vbp vdd vss delay_cell
 
 .options acct
-.tran 1p {start + 2*half + 20p} 0 10p
+.tran 1p {stop} 0 10p
 
 .meas tran delay_rise trig v(tap0) val={vsupply/2} rise=1 targ v(tap1) val={vsupply/2} rise=1
 .meas tran delay_fall trig v(tap0) val={vsupply/2} fall=1 targ v(tap1) val={vsupply/2} fall=1

@@ -68,10 +68,14 @@ fn crossing_trunks_are_refused() {
     // both gate pairs of the switch in shared columns: sel must lie above selb and below it
     let kit = Kit::by_name("ihp-sg13g2").unwrap();
     let (circuit, _) = cells::build(&description(), "rotation_switch").unwrap();
+    let row = |name: &str| -> Vec<_> {
+        let count = circuit.device(name).unwrap().fingers;
+        (0..count).map(|index| finger(name, index % 2 == 1)).collect()
+    };
     let slices = vec![
-        Slice { pmos: vec![finger("mp_inv", false)], nmos: vec![finger("mn_inv", false)] },
-        Slice { pmos: vec![finger("mp_prev", false)], nmos: vec![finger("mn_prev", false)] },
-        Slice { pmos: vec![finger("mp_ref", false)], nmos: vec![finger("mn_ref", false)] },
+        Slice { pmos: row("mp_inv"), nmos: row("mn_inv") },
+        Slice { pmos: row("mp_prev"), nmos: row("mn_prev") },
+        Slice { pmos: row("mp_ref"), nmos: row("mn_ref") },
     ];
     let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
     assert!(error.contains("crossing trunks"), "{error}");

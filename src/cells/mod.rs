@@ -36,6 +36,15 @@ impl Devices<'_> {
         Ok(())
     }
 
+    /// Equal finger counts and finger widths, so the devices can share one strip.
+    fn stackable(&self, names: &[&str]) -> bool {
+        let found: Vec<&Mos> = names.iter().filter_map(|name| self.list.iter().find(|device| device.name == *name)).collect();
+        found.len() == names.len()
+            && found.windows(2).all(|pair| {
+                pair[0].fingers == pair[1].fingers && (pair[0].finger_w_um() - pair[1].finger_w_um()).abs() < 1e-6
+            })
+    }
+
     fn fingers(&self, name: &str) -> u32 {
         self.list.iter().find(|device| device.name == name).map_or(0, |device| device.fingers)
     }
@@ -90,31 +99,28 @@ fn rotation_switch(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
     Ok((circuit("rotation_switch", &["prev", "ref", "sel", "out", "vdd", "vss"], devices.list), slices))
 }
 
-/// Two starved inverters, then two restoring inverters. With the starved stages next to each
-/// other every edge passes one NMOS-starved and one PMOS-starved transition.
+/// Two current-starved inverters. The cell does not invert, and every edge passes one
+/// NMOS-starved and one PMOS-starved transition.
 fn delay_cell(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
     let mut devices = Devices { description, cell: "delay_cell", list: Vec::new() };
     let mut slices = Vec::new();
-    for (stage, input, output) in [(1, "in", "n1"), (2, "n1", "n2")] {
+    for (stage, input, output) in [(1, "in", "n1"), (2, "n1", "out")] {
         let (upper, lower) = (format!("x{stage}p"), format!("x{stage}n"));
-        devices.add(&format!("mp_bias{stage}"), Kind::Pmos, &upper, "vbp", "vdd")?;
-        devices.add(&format!("mp{stage}"), Kind::Pmos, output, input, &upper)?;
-        devices.add(&format!("mn{stage}"), Kind::Nmos, output, input, &lower)?;
-        devices.add(&format!("mn_bias{stage}"), Kind::Nmos, &lower, "vbn", "vss")?;
-        let pmos = [format!("mp_bias{stage}"), format!("mp{stage}")];
-        let nmos = [format!("mn_bias{stage}"), format!("mn{stage}")];
-        slices.push(Slice {
-            pmos: devices.series(&[pmos[0].as_str(), pmos[1].as_str()])?,
-            nmos: devices.series(&[nmos[0].as_str(), nmos[1].as_str()])?,
-        });
-    }
-    for (stage, input, output) in [(3, "n2", "n3"), (4, "n3", "out")] {
-        devices.add(&format!("mp{stage}"), Kind::Pmos, output, input, "vdd")?;
-        devices.add(&format!("mn{stage}"), Kind::Nmos, output, input, "vss")?;
-        slices.push(Slice {
-            pmos: devices.series(&[format!("mp{stage}").as_str()])?,
-            nmos: devices.series(&[format!("mn{stage}").as_str()])?,
-        });
+        let names = [format!("mp_bias{stage}"), format!("mp{stage}"), format!("mn{stage}"), format!("mn_bias{stage}")];
+        devices.add(&names[0], Kind::Pmos, &upper, "vbp", "vdd")?;
+        devices.add(&names[1], Kind::Pmos, output, input, &upper)?;
+        devices.add(&names[2], Kind::Nmos, output, input, &lower)?;
+        devices.add(&names[3], Kind::Nmos, &lower, "vbn", "vss")?;
+        let pmos = [names[0].as_str(), names[1].as_str()];
+        let nmos = [names[3].as_str(), names[2].as_str()];
+        if devices.stackable(&pmos) && devices.stackable(&nmos) {
+            slices.push(Slice { pmos: devices.series(&pmos)?, nmos: devices.series(&nmos)? });
+        } else {
+            // starving devices of another finger width get a slice of their own, and the tail
+            // nodes are wired through the channel
+            slices.push(Slice { pmos: devices.series(&pmos[..1])?, nmos: devices.series(&nmos[..1])? });
+            slices.push(Slice { pmos: devices.series(&pmos[1..])?, nmos: devices.series(&nmos[1..])? });
+        }
     }
     Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), slices))
 }
@@ -141,11 +147,15 @@ mod tests {
     fn starved_stages_alternate() {
         // a rising input must pass one NMOS-starved and one PMOS-starved transition
         let (cell, _) = build(&description(), "delay_cell").unwrap();
-        let first = cell.logic_levels(&[("in", true), ("vbn", true), ("vbp", false)]).unwrap();
-        assert_eq!(first["n1"], Some(false));
-        assert_eq!(first["n2"], Some(true));
-        let starved: Vec<&str> = cell.devices.iter().filter(|device| device.gate.starts_with("vb")).map(|device| device.drain.as_str()).collect();
-        assert_eq!(starved, ["x1p", "x1n", "x2p", "x2n"]);
+        let levels = cell.logic_levels(&[("in", true), ("vbn", true), ("vbp", false)]).unwrap();
+        assert_eq!(levels["n1"], Some(false));
+        assert_eq!(levels["out"], Some(true));
+        // n1 falls through the NMOS starving device and out rises through the PMOS one
+        let pull = |output: &str, kind: Kind| {
+            let switching = cell.devices.iter().find(|device| device.drain == output && device.kind == kind).unwrap();
+            cell.devices.iter().any(|device| device.drain == switching.source && device.gate.starts_with("vb"))
+        };
+        assert!(pull("n1", Kind::Nmos) && pull("out", Kind::Pmos));
     }
 
     #[test]

@@ -34,6 +34,15 @@ struct Strip {
     kind: Kind,
     width: i64,
     elements: Vec<Element>,
+    /// the gate net when every gate of the strip is one net, joined by a poly bar on the
+    /// channel side and tapped once beyond the strip
+    bar: Option<String>,
+}
+
+impl Strip {
+    fn gate(&self, column: usize) -> Option<&Element> {
+        self.elements.get(column).filter(|element| matches!(element, Element::Gate { .. }))
+    }
 }
 
 /// Dimensions derived from the kit's rules, in nanometres.
@@ -60,6 +69,8 @@ struct Rules {
     track: i64,
     slice_gap: i64,
     tap_cont_pitch: i64,
+    bar: i64,
+    gate_space: i64,
 }
 
 impl Rules {
@@ -108,6 +119,8 @@ impl Rules {
             track,
             slice_gap: snap(2 * (cont / 2 + kit.rule("Cnt.c")) + kit.rule("Act.b").max(stub + m1_space)),
             tap_cont_pitch: 500,
+            bar: snap(kit.rule("Gat.a").max(200)),
+            gate_space: kit.rule("Gat.b"),
         }
     }
 
@@ -122,8 +135,11 @@ pub struct Frame {
     pub height: i64,
 }
 
-struct Terminal {
+/// A wire that leaves a strip for the channel: a diffusion stub, a gate or a bar's tap.
+struct Entry {
     x: i64,
+    net: String,
+    top: bool,
 }
 
 /// Draws a cell from its circuit and its floorplan of slices. With a frame the cell takes that
@@ -133,8 +149,10 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     let rules = Rules::of(kit);
     let strips = strips(circuit, slices, &rules)?;
 
-    // horizontal positions
+    // horizontal positions: the natural contact-to-gate distance, widened where a gate has its
+    // own pad in the channel beside a diffusion stub that passes it
     let mut columns: Vec<Vec<i64>> = Vec::new();
+    let mut taps: Vec<Option<i64>> = Vec::new();
     let edge = kit.rule("NW.c") + rules.grid;
     let mut x = rules.snap((rules.stub / 2 + rules.m1_space).max(edge + rules.cont / 2 + rules.active_enclosure));
     for (index, pair) in strips.iter().enumerate() {
@@ -142,9 +160,11 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
             x += rules.slice_gap;
         }
         let count = pair.iter().map(|strip| strip.elements.len()).max().unwrap_or(0);
+        let padded = |column: usize| pair.iter().any(|strip| strip.bar.is_none() && strip.gate(column).is_some());
+        let stubbed = |column: usize| pair.iter().any(|strip| strip.elements.get(column).is_some_and(|element| enters_channel(circuit, strip, element).is_some()));
         let mut positions = vec![x];
         for column in 1..count {
-            let mut step = rules.column;
+            let mut step = 0;
             for strip in pair.iter() {
                 for element in strip.elements.iter().skip(column - 1).take(2) {
                     if let Element::Gate { length, .. } = element {
@@ -152,16 +172,55 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
                     }
                 }
             }
+            if (padded(column - 1) && stubbed(column)) || (padded(column) && stubbed(column - 1)) {
+                step = step.max(rules.column);
+            }
             x += step;
             positions.push(x);
+        }
+        if pair.iter().any(|strip| strip.bar.is_some()) {
+            x += rules.column;
+            taps.push(Some(x));
+        } else {
+            taps.push(None);
         }
         columns.push(positions);
     }
     let width = rules.snap(x + rules.cont / 2 + rules.active_enclosure + edge);
 
     // channel-entering elements by net, and the order of trunks
-    let channel = channel_nets(circuit, &strips, &columns);
-    let order = trunk_order(circuit, &strips, &channel)?;
+    let entries = entries(circuit, &strips, &columns, &taps);
+    let mut channel: BTreeMap<String, Vec<i64>> = BTreeMap::new();
+    for entry in &entries {
+        channel.entry(entry.net.clone()).or_default().push(entry.x);
+    }
+    for port in &circuit.ports {
+        if *port != circuit.vdd && *port != circuit.vss {
+            channel.entry(port.clone()).or_default();
+        }
+    }
+    let (order, above) = trunk_order(circuit, &entries, &channel)?;
+    let mut extents: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for net in &order {
+        let xs = &channel[net];
+        let reach = rules.via_endcap.max(rules.via / 2 + 50);
+        let mut x0 = xs.iter().min().copied().unwrap_or(width / 2) - reach;
+        let mut x1 = xs.iter().max().copied().unwrap_or(width / 2) + reach;
+        let least = rules.snap(rules.m2_area / rules.m2_width + 1);
+        if x1 - x0 < least {
+            let grow = rules.snap((least - (x1 - x0) + 1) / 2);
+            x0 -= grow;
+            x1 += grow;
+        }
+        let limit = rules.m1_space / 2 + rules.grid;
+        let shift = (width - limit - x1).min(0) + (limit - x0).max(0);
+        x0 += shift;
+        x1 += shift;
+        ensure!(x0 >= limit && x1 <= width - limit, "{}: trunk {net} is wider than the cell", circuit.name);
+        extents.insert(net.clone(), (x0, x1));
+    }
+    let tracks = assign_tracks(&order, &above, &extents, kit.rule("M2.b") + rules.grid);
+    let track_count = tracks.values().max().map_or(1, |top| top + 1);
 
     // vertical frame
     let tap_active = (240, 540);
@@ -171,9 +230,13 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     let nmos_width = strips.iter().flatten().filter(|strip| strip.kind == Kind::Nmos).map(|strip| strip.width).max().unwrap_or(0);
     let pmos_width = strips.iter().flatten().filter(|strip| strip.kind == Kind::Pmos).map(|strip| strip.width).max().unwrap_or(0);
     let nmos_top = nmos_bottom + nmos_width;
-    let margin = rules.snap(rules.poly_to_active.max(rules.gate_cont_to_active - rules.poly_enclosure) + rules.poly_pad / 2 + rules.grid);
+    let barred = strips.iter().flatten().any(|strip| strip.bar.is_some());
+    let bar_reach = if barred { rules.poly_to_active + rules.bar + rules.gate_space } else { 0 };
+    let margin = rules.snap(
+        (rules.poly_to_active.max(rules.gate_cont_to_active - rules.poly_enclosure)).max(bar_reach) + rules.poly_pad / 2 + rules.grid,
+    );
     let first_track = nmos_top + margin;
-    let last_track = first_track + rules.track * (order.len().max(1) as i64 - 1);
+    let last_track = first_track + rules.track * (track_count as i64 - 1);
     let well_gap = kit.rule("NW.c") + kit.rule("NW.d");
     let mut pmos_bottom = (last_track + margin).max(nmos_top + well_gap).max(nmos_top + kit.rule("pSD.i") + kit.rule("pSD.j"));
     let natural = pmos_bottom + pmos_width + 870;
@@ -187,7 +250,7 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     pmos_bottom += height - natural;
     let pmos_top = pmos_bottom + pmos_width;
     let track_y: BTreeMap<String, i64> =
-        order.iter().enumerate().map(|(index, net)| (net.clone(), first_track + rules.track * index as i64)).collect();
+        tracks.iter().map(|(net, track)| (net.clone(), first_track + rules.track * *track as i64)).collect();
 
     let mut layout = Layout { name: circuit.name.clone(), width, height, ..Default::default() };
 
@@ -222,12 +285,32 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
 
     // devices
     let mut gate_pads: BTreeSet<(i64, String)> = BTreeSet::new();
-    for (pair, positions) in strips.iter().zip(&columns) {
+    for ((pair, positions), tap) in strips.iter().zip(&columns).zip(&taps) {
         for strip in pair {
             let (bottom, top) = match strip.kind {
                 Kind::Nmos => (nmos_bottom, nmos_bottom + strip.width),
                 Kind::Pmos => (pmos_top - strip.width, pmos_top),
             };
+            // poly bar on the channel side, and its tap down or up to the trunk
+            let bar = match strip.kind {
+                Kind::Nmos => (top + rules.poly_to_active, top + rules.poly_to_active + rules.bar),
+                Kind::Pmos => (bottom - rules.poly_to_active - rules.bar, bottom - rules.poly_to_active),
+            };
+            if let (Some(net), Some(tap)) = (&strip.bar, tap) {
+                let first = strip.elements.iter().zip(positions).find_map(|(element, &x)| match element {
+                    Element::Gate { length, .. } => Some(x - length / 2),
+                    _ => None,
+                });
+                let first = first.with_context(|| format!("{}: a barred strip without gates", circuit.name))?;
+                layout.add(Rect::new("gatpoly", first, bar.0, tap + rules.bar / 2, bar.1));
+                let y = track_y[net];
+                let (y0, y1) = match strip.kind {
+                    Kind::Nmos => (bar.0, y),
+                    Kind::Pmos => (y, bar.1),
+                };
+                layout.add(Rect::new("gatpoly", tap - rules.bar / 2, y0, tap + rules.bar / 2, y1));
+                gate_pads.insert((*tap, net.clone()));
+            }
             let left = positions[0] - rules.cont / 2 - rules.active_enclosure;
             let right = positions[strip.elements.len() - 1] + rules.cont / 2 + rules.active_enclosure;
             layout.add(Rect::new("activ", left, bottom, right, top));
@@ -259,13 +342,20 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
                     Element::Diffusion { contacted: false, .. } => {}
                     Element::Gate { net, length } => {
                         ensure!(*net != circuit.vdd && *net != circuit.vss, "{}: a gate tied to a supply is not drawn", circuit.name);
-                        let y = track_y[net];
+                        let reach = if strip.bar.is_some() {
+                            match strip.kind {
+                                Kind::Nmos => bar.1,
+                                Kind::Pmos => bar.0,
+                            }
+                        } else {
+                            gate_pads.insert((x, net.clone()));
+                            track_y[net]
+                        };
                         let (y0, y1) = match strip.kind {
-                            Kind::Nmos => (bottom - rules.poly_endcap, y),
-                            Kind::Pmos => (y, top + rules.poly_endcap),
+                            Kind::Nmos => (bottom - rules.poly_endcap, reach),
+                            Kind::Pmos => (reach, top + rules.poly_endcap),
                         };
                         layout.add(Rect::new("gatpoly", x - length / 2, y0, x + length - length / 2, y1));
-                        gate_pads.insert((x, net.clone()));
                     }
                 }
             }
@@ -281,21 +371,7 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
 
     // trunks
     for net in &order {
-        let xs: Vec<i64> = channel[net].iter().map(|terminal| terminal.x).collect();
-        let reach = rules.via_endcap.max(rules.via / 2 + 50);
-        let mut x0 = xs.iter().min().copied().unwrap_or(width / 2) - reach;
-        let mut x1 = xs.iter().max().copied().unwrap_or(width / 2) + reach;
-        let least = rules.snap(rules.m2_area / rules.m2_width + 1);
-        if x1 - x0 < least {
-            let grow = rules.snap((least - (x1 - x0) + 1) / 2);
-            x0 -= grow;
-            x1 += grow;
-        }
-        let edge = rules.m1_space / 2 + rules.grid;
-        let shift = (width - edge - x1).min(0) + (edge - x0).max(0);
-        x0 += shift;
-        x1 += shift;
-        ensure!(x0 >= edge && x1 <= width - edge, "{}: trunk {net} is wider than the cell", circuit.name);
+        let (x0, x1) = extents[net];
         let y = track_y[net];
         let rect = Rect::new("metal2", x0, y - rules.m2_width / 2, x1, y + rules.m2_width / 2);
         layout.add(rect.clone());
@@ -356,7 +432,15 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
                 elements.push(Element::Gate { net: device.gate.clone(), length: rules.snap((device.l_um * 1000.0).round() as i64) });
                 elements.push(Element::Diffusion { net: right.clone(), contacted: true });
             }
-            pair.push(Strip { kind, width: width.unwrap(), elements });
+            let gates: BTreeSet<&String> = elements
+                .iter()
+                .filter_map(|element| match element {
+                    Element::Gate { net, .. } => Some(net),
+                    _ => None,
+                })
+                .collect();
+            let bar = if gates.len() == 1 { gates.into_iter().next().cloned() } else { None };
+            pair.push(Strip { kind, width: width.unwrap(), elements, bar });
         }
         pairs.push(pair);
     }
@@ -387,48 +471,43 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
     Ok(pairs)
 }
 
-fn enters_channel(circuit: &Circuit, element: &Element) -> Option<String> {
+fn enters_channel(circuit: &Circuit, strip: &Strip, element: &Element) -> Option<String> {
     match element {
         Element::Diffusion { net, contacted: true } if *net != circuit.vdd && *net != circuit.vss => Some(net.clone()),
-        Element::Gate { net, .. } => Some(net.clone()),
+        Element::Gate { net, .. } if strip.bar.is_none() => Some(net.clone()),
         _ => None,
     }
 }
 
-fn channel_nets(circuit: &Circuit, strips: &[Vec<Strip>], columns: &[Vec<i64>]) -> BTreeMap<String, Vec<Terminal>> {
-    let mut nets: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
-    for (pair, positions) in strips.iter().zip(columns) {
+fn entries(circuit: &Circuit, strips: &[Vec<Strip>], columns: &[Vec<i64>], taps: &[Option<i64>]) -> Vec<Entry> {
+    let mut found = Vec::new();
+    for ((pair, positions), tap) in strips.iter().zip(columns).zip(taps) {
         for strip in pair {
+            let top = strip.kind == Kind::Pmos;
             for (element, &x) in strip.elements.iter().zip(positions) {
-                if let Some(net) = enters_channel(circuit, element) {
-                    nets.entry(net).or_default().push(Terminal { x });
+                if let Some(net) = enters_channel(circuit, strip, element) {
+                    found.push(Entry { x, net, top });
                 }
+            }
+            if let (Some(net), Some(x)) = (&strip.bar, tap) {
+                found.push(Entry { x: *x, net: net.clone(), top });
             }
         }
     }
-    for port in &circuit.ports {
-        if *port != circuit.vdd && *port != circuit.vss {
-            nets.entry(port.clone()).or_default();
-        }
-    }
-    nets
+    found
 }
 
-/// Trunks from bottom to top. Where a PMOS element and an NMOS element of different nets share a
-/// column, the PMOS net's trunk must lie above the NMOS net's, or their wires would cross.
-fn trunk_order(circuit: &Circuit, strips: &[Vec<Strip>], channel: &BTreeMap<String, Vec<Terminal>>) -> Result<Vec<String>> {
+/// Trunks from bottom to top. Where a PMOS wire and an NMOS wire of different nets leave their
+/// strips at one x, the PMOS net's trunk must lie above the NMOS net's, or the wires would cross.
+fn trunk_order(
+    circuit: &Circuit,
+    entries: &[Entry],
+    channel: &BTreeMap<String, Vec<i64>>,
+) -> Result<(Vec<String>, BTreeMap<String, BTreeSet<String>>)> {
     let mut above: BTreeMap<String, BTreeSet<String>> = channel.keys().map(|net| (net.clone(), BTreeSet::new())).collect();
-    for pair in strips {
-        let pmos = pair.iter().find(|strip| strip.kind == Kind::Pmos);
-        let nmos = pair.iter().find(|strip| strip.kind == Kind::Nmos);
-        if let (Some(pmos), Some(nmos)) = (pmos, nmos) {
-            for (top, bottom) in pmos.elements.iter().zip(&nmos.elements) {
-                if let (Some(top), Some(bottom)) = (enters_channel(circuit, top), enters_channel(circuit, bottom)) {
-                    if top != bottom {
-                        above.get_mut(&bottom).unwrap().insert(top);
-                    }
-                }
-            }
+    for top in entries.iter().filter(|entry| entry.top) {
+        for bottom in entries.iter().filter(|entry| !entry.top && entry.x == top.x && entry.net != top.net) {
+            above.get_mut(&bottom.net).unwrap().insert(top.net.clone());
         }
     }
     let mut order = Vec::new();
@@ -446,5 +525,75 @@ fn trunk_order(circuit: &Circuit, strips: &[Vec<Strip>], channel: &BTreeMap<Stri
             None => bail!("{}: the floorplan asks for crossing trunks; reorder or flip its slices", circuit.name),
         }
     }
-    Ok(order)
+    Ok((order, above))
+}
+
+/// Tracks from the bottom, by the constrained left-edge rule: each net takes the lowest track
+/// above every net that must pass below it, where its trunk clears the trunks already there.
+fn assign_tracks(
+    order: &[String],
+    above: &BTreeMap<String, BTreeSet<String>>,
+    extents: &BTreeMap<String, (i64, i64)>,
+    space: i64,
+) -> BTreeMap<String, usize> {
+    let mut tracks: BTreeMap<String, usize> = BTreeMap::new();
+    let mut occupied: Vec<Vec<(i64, i64)>> = Vec::new();
+    for net in order {
+        let lowest = above
+            .iter()
+            .filter(|(_, highs)| highs.contains(net))
+            .map(|(low, _)| tracks[low] + 1)
+            .max()
+            .unwrap_or(0);
+        let (x0, x1) = extents[net];
+        let mut track = lowest;
+        while track < occupied.len() && occupied[track].iter().any(|&(a, b)| x0 < b + space && a < x1 + space) {
+            track += 1;
+        }
+        if track == occupied.len() {
+            occupied.push(Vec::new());
+        }
+        occupied[track].push((x0, x1));
+        tracks.insert(net.clone(), track);
+    }
+    tracks
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn extents(list: &[(&str, i64, i64)]) -> BTreeMap<String, (i64, i64)> {
+        list.iter().map(|(net, x0, x1)| (net.to_string(), (*x0, *x1))).collect()
+    }
+
+    fn free(nets: &[&str]) -> BTreeMap<String, BTreeSet<String>> {
+        nets.iter().map(|net| (net.to_string(), BTreeSet::new())).collect()
+    }
+
+    #[test]
+    fn apart_trunks_share_a_track() {
+        let order: Vec<String> = vec!["a".into(), "b".into()];
+        let tracks = assign_tracks(&order, &free(&["a", "b"]), &extents(&[("a", 0, 1000), ("b", 1215, 2000)]), 215);
+        assert_eq!((tracks["a"], tracks["b"]), (0, 0));
+    }
+
+    #[test]
+    fn trunks_just_too_close_do_not_share() {
+        let order: Vec<String> = vec!["a".into(), "b".into()];
+        let tracks = assign_tracks(&order, &free(&["a", "b"]), &extents(&[("a", 0, 1000), ("b", 1210, 2000)]), 215);
+        assert_eq!((tracks["a"], tracks["b"]), (0, 1));
+        let order: Vec<String> = vec!["b".into(), "a".into()];
+        let tracks = assign_tracks(&order, &free(&["a", "b"]), &extents(&[("a", 0, 1000), ("b", 1210, 2000)]), 215);
+        assert_eq!((tracks["b"], tracks["a"]), (0, 1));
+    }
+
+    #[test]
+    fn a_net_above_another_stays_above() {
+        let mut above = free(&["low", "high"]);
+        above.get_mut("low").unwrap().insert("high".into());
+        let order: Vec<String> = vec!["low".into(), "high".into()];
+        let tracks = assign_tracks(&order, &above, &extents(&[("low", 0, 500), ("high", 3000, 4000)]), 215);
+        assert_eq!((tracks["low"], tracks["high"]), (0, 1));
+    }
 }
