@@ -30,7 +30,10 @@ Xbuffer1 tap1 vdd vss feedback_buffer
 Xswitch_load tap1 vss vss in2 vdd vss rotation_switch
 Xcell_load in2 tap2 vbn vbp vdd vss delay_cell
 
-.options acct
+* ngspice's default tolerances stalled the extracted pair at ss_hot and 0.30 V on the source's falling
+* edge (timestep too small); these settle it, and at tt and 0.6 V both delays agree with the defaults
+* to seven digits
+.options acct abstol=1e-10 vntol=1e-5
 .tran 1p {stop} 0 10p
 
 .meas tran delay_rise trig v(tap0) val={vsupply/2} rise=1 targ v(tap1) val={vsupply/2} rise=1

@@ -1,4 +1,4 @@
-cell_window_fast: rotation_switch plus delay_cell at the fast end and the middle of the control window
+cell_window_fast: line_pair (rotation_switch plus delay_cell) at the fast end and the middle of the control window
 
 .param vfast={vdd - 0.3}
 .param vmid=0.6
@@ -16,27 +16,21 @@ vbp_fast vbp_fast 0 {vdd - vfast}
 vbn_mid vbn_mid 0 {vmid}
 vbp_mid vbp_mid 0 {vdd - vmid}
 
-xswitch_fast_drive source vss vss in_fast_drive vdd vss rotation_switch
-xcell_fast_drive in_fast_drive tap0_fast vbn_fast vbp_fast vdd vss delay_cell
+xpair_fast_drive source vss vss vbn_fast vbp_fast tap0_fast vdd vss line_pair
 xbuf0_fast_n buf0_fast tap0_fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf0_fast_p buf0_fast tap0_fast vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xswitch_fast tap0_fast vss vss in_fast vdd vss rotation_switch
-xcell_fast in_fast tap_fast vbn_fast vbp_fast vdd vss delay_cell
+xpair_fast tap0_fast vss vss vbn_fast vbp_fast tap_fast vdd vss line_pair
 xbuf_fast_n buf_fast tap_fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf_fast_p buf_fast tap_fast vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xswitch_fast_load tap_fast vss vss in_fast_load vdd vss rotation_switch
-xcell_fast_load in_fast_load tap_fast_load vbn_fast vbp_fast vdd vss delay_cell
+xpair_fast_load tap_fast vss vss vbn_fast vbp_fast tap_fast_load vdd vss line_pair
 
-xswitch_mid_drive source vss vss in_mid_drive vdd vss rotation_switch
-xcell_mid_drive in_mid_drive tap0_mid vbn_mid vbp_mid vdd vss delay_cell
+xpair_mid_drive source vss vss vbn_mid vbp_mid tap0_mid vdd vss line_pair
 xbuf0_mid_n buf0_mid tap0_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf0_mid_p buf0_mid tap0_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xswitch_mid tap0_mid vss vss in_mid vdd vss rotation_switch
-xcell_mid in_mid tap_mid vbn_mid vbp_mid vdd vss delay_cell
+xpair_mid tap0_mid vss vss vbn_mid vbp_mid tap_mid vdd vss line_pair
 xbuf_mid_n buf_mid tap_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf_mid_p buf_mid tap_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xswitch_mid_load tap_mid vss vss in_mid_load vdd vss rotation_switch
-xcell_mid_load in_mid_load tap_mid_load vbn_mid vbp_mid vdd vss delay_cell
+xpair_mid_load tap_mid vss vss vbn_mid vbp_mid tap_mid_load vdd vss line_pair
 
 .tran 1p {start + 2*half} 0 10p
 

@@ -1,4 +1,4 @@
-cell_window_slow: rotation_switch plus delay_cell at the slow end of the control window
+cell_window_slow: line_pair (rotation_switch plus delay_cell) at the slow end of the control window
 
 * the slow end takes tens of nanoseconds per edge, so this deck runs apart from the fast one
 .param vslow=0.3
@@ -16,17 +16,14 @@ vbp_fast vbp_fast 0 {vdd - vfast}
 vbn_slow vbn_slow 0 {vslow}
 vbp_slow vbp_slow 0 {vdd - vslow}
 
-xswitch_drive source vss vss in_drive vdd vss rotation_switch
-xcell_drive in_drive tap0 vbn_fast vbp_fast vdd vss delay_cell
+xpair_drive source vss vss vbn_fast vbp_fast tap0 vdd vss line_pair
 xbuf0_n buf0 tap0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf0_p buf0 tap0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-xswitch_slow tap0 vss vss in_slow vdd vss rotation_switch
-xcell_slow in_slow tap_slow vbn_slow vbp_slow vdd vss delay_cell
+xpair_slow tap0 vss vss vbn_slow vbp_slow tap_slow vdd vss line_pair
 xbuf_slow_n buf_slow tap_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf_slow_p buf_slow tap_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xswitch_slow_load tap_slow vss vss in_slow_load vdd vss rotation_switch
-xcell_slow_load in_slow_load tap_slow_load vbn_slow vbp_slow vdd vss delay_cell
+xpair_slow_load tap_slow vss vss vbn_slow vbp_slow tap_slow_load vdd vss line_pair
 
 .tran 10p {start + 2*half} 0 50p
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), and three further cases from a second reading of the design (S1 to S3). All of them came from reading the design and from hand calculation, and none came from simulation. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. At present the crate, the SG13G2 kit description, the transistor generator, rotation_switch and delay_cell are being built, and every other part is not built yet. An entry is in progress when the part that carries its test is being built, and open when that part is not built yet.
+This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), and two cases that the first simulations of the cells brought up (S4 and S5). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, and S4 and S5 from ngspice runs. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch and delay_cell are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - R1
      - The delay cell inverts.
      - serious
-     - in progress
+     - fixed in the cell, open for the block
      - delay_cell netlist test, lock bench
    * - R2
      - Too few cycles are discarded after a step for the mixer capacitors to settle.
@@ -31,7 +31,7 @@ This table holds the faults found in the design of the DSC timing front end befo
      - vctrl locks near a rail at ss_hot and 600 MHz, where the pump loses headroom.
      - serious
      - in progress
-     - delay_cell characterization, lock bench, sizing check
+     - cell rows in signoff, delay_cell characterization, lock bench, sizing check
    * - R5
      - Charge sharing in the pump is not budgeted.
      - serious
@@ -70,8 +70,8 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - S1
      - The first cell order starves each edge through one device type only.
      - serious
-     - in progress
-     - delay_cell characterization
+     - fixed
+     - cell_rise_fall row in signoff, delay_cell characterization
    * - S2
      - Holding the pump in mc_taps hides its switching disturbance of vctrl.
      - serious
@@ -82,14 +82,24 @@ This table holds the faults found in the design of the DSC timing front end befo
      - serious
      - open
      - release 3 budget
+   * - S4
+     - A cell of four inversions cannot reach T/8 of 600 MHz at ss_hot.
+     - serious
+     - fixed in the cell, margin missed
+     - cell_delay_fast_end and cell_delay_fast_margin rows in signoff
+   * - S5
+     - The delay gain of the line varies about twelvefold between lock points.
+     - serious
+     - open
+     - charge-pump bench, lock bench
 
 R1. The delay cell inverts
 --------------------------
 
 :Failing case: The first cell had two starved inverters and an output inverter, three inversions in all, so the taps alternate in polarity. In state 0 at 400 MHz, tap[0] is high from 1562.5 ps to 2812.5 ps and tap[1] from 625 ps to 1875 ps. p[0] is then 937.5 ps wide (duty 0.375) and overlaps p[2] by 312.5 ps. The ring still holds an even number of inversions (24) and locks, so no lock row shows the fault. Every rotation step also injects an edge, because the two sources of cell r+1 are never high together.
-:Fix: The cell has four inversions, in the order given in S1.
-:Covered by: A netlist test that tap[k] and tap[k+1] of the generated delay_cell have the same polarity, and the pulse_duty and pulse_overlap rows of the lock bench (not built yet).
-:Status: In progress. The netlist test is being built with delay_cell.
+:Fix: The cell has an even number of inversions. It now has two, both starved (S1 and S4).
+:Covered by: The crate's test delay_cell_does_not_invert, which evaluates the generated netlist at switch level and checks that the output follows the input for both levels, and the pulse_duty and pulse_overlap rows of the lock bench (not built yet).
+:Status: Fixed in the cell. The test runs in CI and passes. Open for the block until the lock bench exists.
 
 R2. Discarded cycles after a rotation step
 ------------------------------------------
@@ -113,7 +123,7 @@ R4. Control-voltage headroom
 :Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
 :Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
 :Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
-:Status: In progress at cell level, open for the block. The characterization uses an ideal bias in place of bias_gen, so its window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
+:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at every corner with an ideal bias (vbn = vctrl, vbp = vdd - vctrl). At vctrl = vdd - 0.3 V and ss_hot the pair takes 196.3 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) but not inside the 181.2 ps that the 15 % sizing margin asks for (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 17.6 ns at every corner (row cell_delay_slow_end, at least 359.4 ps). The window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
 
 R5. Charge sharing in the pump
 ------------------------------
@@ -129,7 +139,7 @@ R6. CI time
 :Failing case: The lock bench was counted low, and at 250 ns for every run it takes 34.7 core minutes rather than 28. A fault on a phase_error row that spans three frequencies runs nine points, not six. signoff runs the faults after every other check, each on one core, and the cell list adds up to about 335 transistors. Together these put CI at 54 to 77 minutes on 2 cores.
 :Fix: phase_error is split by frequency and the fault is placed on phase_error_600. A higher loop gain lets the lock bench stop at 80 cycles, and mc_taps settles in 12 cycles and spends two cycles per state with the pump held. The budget now comes to about 50.5 minutes. The cost per transistor is an estimate from a device chain, so the budget is redone from the first extracted runs before the benches are fixed.
 :Covered by: .ci/run, which prints its wall time per phase (build, tests, signoff), and the timing of the first extracted delay_cell transient. The first extracted lock run and mc_taps sample are timed once those benches exist (not built yet), and the times go into a report.
-:Status: In progress.
+:Status: In progress. The first extracted transients cost far more than the device chain suggested. The cell_fast bench of signoff, run alone at tt (six extracted line_pair instances and eight buffer devices, 92 transistors of the schematic, 446 devices after extraction, 4.1 ns simulated), took 6.9 s of analysis time, 18 ms per schematic transistor and simulated ns, or 3.7 ms per extracted device. The cells are wide multi-finger devices and Magic writes every finger as a device, so the schematic count under-states the netlist, and the budget must be redone in extracted devices before the lock bench is fixed.
 
 R7. SKY130 in the time budget
 -----------------------------
@@ -175,9 +185,9 @@ S1. Rise and fall delay of the delay cell
 -----------------------------------------
 
 :Failing case: In the order first chosen for the cell (starved, restoring, starved, restoring), a rising input makes both starved outputs fall, so both slow transitions are limited by the NMOS starving device. A falling input sees two PMOS-limited transitions. The loop sets only the rising delay. If falling edges are 20 % slower, then in state 0 at lock tap[7] falls at 0.70T and tap[0] at 0.65T. p[7] fires a second time from 0.65T to 0.70T, inside p[4] (0.625T to 0.75T), and two mixer switches conduct together. In the same first-order model the second pulse appears once the falling delay exceeds the rising delay by about 1/7 (14 %), and a little earlier with the dead time of pulse_gen.
-:Fix: The cell is ordered starved, starved, restoring, restoring. Every edge then passes one NMOS-starved and one PMOS-starved transition, and the rising and falling delays track each other.
-:Covered by: The first characterization of delay_cell, which compares its rising and falling delays. Both figures go into the characterization report.
-:Status: In progress. The order is fixed in the delay_cell netlist, and the characterization is being built.
+:Fix: The two starved stages stand next to each other, so every edge passes one NMOS-starved and one PMOS-starved transition and the rising and falling delays track each other. With S4 the restoring stages are gone and the cell is two starved inverters.
+:Covered by: The row cell_rise_fall of the project's configuration, which signoff runs on the extracted switch and cell at every corner (falling against rising delay at vctrl = 0.6 V, at most 5 %), and the characterization over the whole window.
+:Status: Fixed. The row gives 1.0 to 1.4 % over the three corners, and the lock points of the schematic lie within 1.5 %.
 
 S2. Pump switching during the state sweep
 -----------------------------------------
@@ -194,3 +204,20 @@ S3. CI time with SKY130 in release 3
 :Fix: Both configurations are budgeted together before the benches are fixed. Simulated cycles or the cost per run are cut, keeping every row, every corner and all 40 samples, until the total is below 60 minutes.
 :Covered by: The release 3 budget (not built yet), redone from the timed runs of R6.
 :Status: Open.
+
+S4. Four inversions at ss_hot
+-----------------------------
+
+:Failing case: With the cell ordered starved, starved, restoring, restoring and the transmission-gate switch in front, the pair took 280.0 ps (rise) and 272.6 ps (fall) at ss_hot with vctrl = 0.78 V, and still 265.7 ps with vctrl at the rail, in the schematic. T/8 of 600 MHz is 208.3 ps, and 181.2 ps with the 15 % sizing margin. Every stage took 50 to 75 ps at 1.08 V and 125 C, and the restoring inverters, driven by slow starved ramps, about 60 ps each, so no sizing of that cell reached 600 MHz or even 500 MHz at ss_hot. The lock_600 row would have failed at ss_hot.
+:Fix: The restoring inverters are removed, and the cell is two current-starved inverters. It still does not invert, and every edge still passes one NMOS-starved and one PMOS-starved transition. Its taps carry starved edges, so ref_driver becomes a starved inverter sized as stage 2, and the feedback buffers and pulse_gen take slow edges at their inputs.
+:Covered by: The rows cell_delay_fast_end (at most 208.3 ps, binding) and cell_delay_fast_margin (at most 181.2 ps, stretch) of the project's configuration, on the extracted switch and cell at every corner.
+:Status: Fixed for 600 MHz. After extraction line_pair takes 196.3 ps at ss_hot and 0.78 V, so the margin of 15 % is missed by 15.1 ps and stands on the pending list as a miss.
+
+S5. Delay gain between lock points
+----------------------------------
+
+:Failing case: On the extracted switch and cell with ideal bias, the delay falls by 0.35 ps per mV of vctrl around the 600 MHz lock point at ss_hot (0.722 V) and by 4.3 ps per mV around the 400 MHz lock point at ff_cold (0.540 V). The loop gain per cycle is proportional to that slope at a fixed pump current and loop capacitor, so a gain of 0.5 at the steepest lock point leaves about 0.04 at the flattest, and a gain of 0.2 at the flattest gives about 2.4 at the steepest, where the loop rings or fails to settle. Neither end holds 0.2 to 0.5 over all corners and frequencies.
+:Fix: Not yet designed. bias_gen can shape the transfer from vctrl to vbn and vbp so that the delay gain flattens over the window, or the pump current can track the bias current. The rule goes into the descriptions of bias_gen, charge_pump and loop_cap when they are built.
+:Covered by: The charge-pump bench and the lock bench at every corner and frequency (not built yet).
+:Status: Open.
+

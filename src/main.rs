@@ -33,6 +33,17 @@ fn run(args: &[String]) -> Result<()> {
     }
 }
 
+fn file(out: &Path, folder: &str, name: &str, ending: &str) -> PathBuf {
+    out.join(folder).join(format!("{name}.{ending}"))
+}
+
+fn write_views(kit: &Kit, layout: &layout::Layout, out: &Path) -> Result<()> {
+    layout::gds::write(kit, layout, &file(out, "gds", &layout.name, "gds"))?;
+    lef::write(kit, layout, &file(out, "lef", &layout.name, "lef"))?;
+    println!("{}: {:.3} x {:.3} um", layout.name, layout.width as f64 / 1e3, layout.height as f64 / 1e3);
+    Ok(())
+}
+
 fn write_cells(path: &Path, out: &Path) -> Result<()> {
     let description = Description::from_file(path)?;
     let kit = Kit::by_name(&description.kit)?;
@@ -41,21 +52,35 @@ fn write_cells(path: &Path, out: &Path) -> Result<()> {
         built.push(cells::build(&description, name)?);
     }
 
-    // the cells share one height so that they abut in the line
+    // the cells share one height and one well edge so that they abut in the line
     let mut height = 0;
     for (circuit, slices) in &built {
         height = height.max(layout::cell::draw(&kit, circuit, slices, None)?.height);
     }
+    let mut ranges = Vec::new();
+    for (circuit, slices) in &built {
+        ranges.push(layout::cell::draw(&kit, circuit, slices, Some(Frame { height, well: None }))?.well_range);
+    }
+    let well = ranges.iter().map(|range| range.0).max().unwrap_or(0);
+    if ranges.iter().any(|range| well > range.1) {
+        bail!("the cells leave no common well edge: {ranges:?}");
+    }
     for folder in ["spice", "gds", "lef"] {
         std::fs::create_dir_all(out.join(folder)).with_context(|| format!("cannot make {}", out.join(folder).display()))?;
     }
+    let mut drawn = Vec::new();
     for (circuit, slices) in &built {
-        let drawn = layout::cell::draw(&kit, circuit, slices, Some(Frame { height }))?;
-        let file = |folder: &str, ending: &str| -> PathBuf { out.join(folder).join(format!("{}.{ending}", circuit.name)) };
-        std::fs::write(file("spice", "spice"), circuit.to_spice(&kit)?)?;
-        layout::gds::write(&kit, &drawn, &file("gds", "gds"))?;
-        lef::write(&kit, &drawn, &file("lef", "lef"))?;
-        println!("{}: {:.3} x {:.3} um, {} devices", circuit.name, drawn.width as f64 / 1e3, drawn.height as f64 / 1e3, circuit.devices.len());
+        let layout = layout::cell::draw(&kit, circuit, slices, Some(Frame { height, well: Some(well) }))?;
+        std::fs::write(file(out, "spice", &circuit.name, "spice"), circuit.to_spice(&kit)?)?;
+        write_views(&kit, &layout, out)?;
+        drawn.push(layout);
     }
+
+    // one position of the line
+    let pair = cells::line_pair();
+    let circuits: Vec<_> = built.iter().map(|(circuit, _)| circuit).collect();
+    std::fs::write(file(out, "spice", &pair.name, "spice"), pair.to_spice(&circuits)?)?;
+    let layout = layout::compose::line_pair(&kit, &drawn[0], &drawn[1])?;
+    write_views(&kit, &layout, out)?;
     Ok(())
 }

@@ -57,9 +57,9 @@ fn cells_share_the_frame_they_are_given() {
     let kit = Kit::by_name("ihp-sg13g2").unwrap();
     let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
     let natural = draw(&kit, &circuit, &slices, None).unwrap();
-    let framed = draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height + 1000 })).unwrap();
+    let framed = draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height + 1000, well: None })).unwrap();
     assert_eq!(framed.height, natural.height + 1000);
-    let error = message(draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height - 5 })).unwrap_err());
+    let error = message(draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height - 5, well: None })).unwrap_err());
     assert!(error.contains("needs a height"), "{error}");
 }
 
@@ -99,4 +99,43 @@ fn device_in_wrong_strip_is_refused() {
     assert_eq!(circuit.device("mp_inv").unwrap().kind, Kind::Pmos);
     let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
     assert!(error.contains("wrong strip"), "{error}");
+}
+
+#[test]
+fn well_edge_outside_its_range_is_refused() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
+    let natural = draw(&kit, &circuit, &slices, None).unwrap();
+    let (lowest, highest) = natural.well_range;
+    assert!(lowest < highest);
+    for well in [lowest, highest] {
+        let frame = spectral_taps::layout::cell::Frame { height: natural.height, well: Some(well) };
+        assert!(draw(&kit, &circuit, &slices, Some(frame)).is_ok());
+    }
+    for well in [lowest - 5, highest + 5] {
+        let frame = spectral_taps::layout::cell::Frame { height: natural.height, well: Some(well) };
+        let error = message(draw(&kit, &circuit, &slices, Some(frame)).unwrap_err());
+        assert!(error.contains("well edge"), "{error}");
+    }
+}
+
+#[test]
+fn line_pair_joins_switch_and_cell() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let mut drawn = Vec::new();
+    for name in cells::NAMES {
+        let (circuit, slices) = cells::build(&description(), name).unwrap();
+        drawn.push(draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: 12000, well: None })).unwrap());
+    }
+    let pair = spectral_taps::layout::compose::line_pair(&kit, &drawn[0], &drawn[1]).unwrap();
+    assert_eq!(pair.width, drawn[0].width + drawn[1].width);
+    for port in cells::line_pair().ports {
+        assert!(pair.pins.iter().any(|pin| pin.net == port), "no pin for {port}");
+    }
+    assert_eq!(pair.rects.iter().filter(|rect| rect.layer == "via2").count(), 2);
+
+    let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
+    let taller = draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: 12005, well: None })).unwrap();
+    let error = message(spectral_taps::layout::compose::line_pair(&kit, &drawn[0], &taller).unwrap_err());
+    assert!(error.contains("differ in height"), "{error}");
 }

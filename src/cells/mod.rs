@@ -2,7 +2,7 @@ use anyhow::{ensure, Result};
 
 use crate::design::Description;
 use crate::layout::cell::{finger, Finger, Slice};
-use crate::netlist::{Circuit, Kind, Mos};
+use crate::netlist::{Circuit, Composite, Instance, Kind, Mos};
 
 pub const NAMES: &[&str] = &["rotation_switch", "delay_cell"];
 
@@ -123,6 +123,19 @@ fn delay_cell(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
         }
     }
     Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), slices))
+}
+
+/// One position of the line: the switch feeds the cell through net mid.
+pub fn line_pair() -> Composite {
+    let nets = |list: &[&str]| list.iter().map(|net| net.to_string()).collect::<Vec<_>>();
+    Composite {
+        name: "line_pair".into(),
+        ports: nets(&["prev", "ref", "sel", "vbn", "vbp", "tap", "vdd", "vss"]),
+        instances: vec![
+            Instance { name: "switch".into(), cell: "rotation_switch".into(), nets: nets(&["prev", "ref", "sel", "mid", "vdd", "vss"]) },
+            Instance { name: "cell".into(), cell: "delay_cell".into(), nets: nets(&["mid", "tap", "vbn", "vbp", "vdd", "vss"]) },
+        ],
+    }
 }
 
 #[cfg(test)]

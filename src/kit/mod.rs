@@ -54,7 +54,7 @@ pub struct Corner {
 
 const LAYERS: &[&str] = &[
     "activ", "gatpoly", "cont", "metal1", "metal1_pin", "metal1_text", "metal2", "metal2_pin",
-    "metal2_text", "psd", "via1", "nwell", "boundary",
+    "metal2_text", "psd", "via1", "via2", "metal3", "metal3_pin", "metal3_text", "nwell", "boundary",
 ];
 
 impl Kit {

@@ -133,6 +133,8 @@ impl Rules {
 #[derive(Debug, Clone, Copy)]
 pub struct Frame {
     pub height: i64,
+    /// bottom edge of the n-well, so that neighbours' wells and implants meet without a step
+    pub well: Option<i64>,
 }
 
 /// A wire that leaves a strip for the channel: a diffusion stub, a gate or a bar's tap.
@@ -255,9 +257,23 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     let mut layout = Layout { name: circuit.name.clone(), width, height, ..Default::default() };
 
     // wells, implants, taps and rails
-    let nwell_bottom = pmos_bottom - kit.rule("NW.c");
+    let lowest_well = nmos_top + kit.rule("NW.d").max(kit.rule("pSD.j") + kit.rule("pSD.i") - kit.rule("NW.c"));
+    let highest_well = pmos_bottom - kit.rule("NW.c");
+    layout.well_range = (lowest_well, highest_well);
+    let nwell_bottom = match frame.and_then(|frame| frame.well) {
+        Some(well) => {
+            ensure!(
+                (lowest_well..=highest_well).contains(&well),
+                "{}: the frame's well edge at {well} nm lies outside {lowest_well} to {highest_well} nm",
+                circuit.name
+            );
+            well
+        }
+        None => highest_well,
+    };
     layout.add(Rect::new("nwell", 0, nwell_bottom, width, height));
-    layout.add(Rect::new("psd", 0, pmos_bottom - kit.rule("pSD.i"), width, pmos_top + kit.rule("pSD.i")));
+    let implant_bottom = nwell_bottom + kit.rule("NW.c") - kit.rule("pSD.i");
+    layout.add(Rect::new("psd", 0, implant_bottom, width, pmos_top + kit.rule("pSD.i")));
     let ntap = (pmos_top + kit.rule("pSD.i") + kit.rule("pSD.d1"), pmos_top + kit.rule("pSD.i") + kit.rule("pSD.d1") + 300);
     let tap_inset = kit.rule("NW.e") + 10;
     for (y0, y1, implant) in [(tap_active.0, tap_active.1, true), (ntap.0, ntap.1, false)] {

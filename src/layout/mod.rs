@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod compose;
 pub mod gds;
 
 /// A rectangle in nanometres on a named layer of the kit.
@@ -58,6 +59,8 @@ pub struct Layout {
     pub rects: Vec<Rect>,
     pub labels: Vec<Label>,
     pub pins: Vec<Pin>,
+    /// lowest and highest legal bottom edge of the n-well
+    pub well_range: (i64, i64),
 }
 
 impl Layout {

@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
-use anyhow::{bail, ensure, Result};
+use anyhow::{bail, ensure, Context, Result};
 
 use crate::kit::Kit;
 
@@ -195,6 +195,54 @@ impl Circuit {
     }
 }
 
+/// A cell built from other cells, one subcircuit instance each.
+#[derive(Debug, Clone)]
+pub struct Composite {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub instances: Vec<Instance>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
+impl Composite {
+    /// The subcircuit in SPICE. The children's definitions stay in their own files.
+    pub fn to_spice(&self, children: &[&Circuit]) -> Result<String> {
+        let mut loads: BTreeMap<&String, usize> = BTreeMap::new();
+        let mut text = String::new();
+        writeln!(text, ".subckt {} {}", self.name, self.ports.join(" "))?;
+        for instance in &self.instances {
+            let child = children
+                .iter()
+                .find(|child| child.name == instance.cell)
+                .with_context(|| format!("{}: no cell {} for {}", self.name, instance.cell, instance.name))?;
+            ensure!(
+                child.ports.len() == instance.nets.len(),
+                "{}: {} connects {} nets to the {} ports of {}",
+                self.name, instance.name, instance.nets.len(), child.ports.len(), child.name
+            );
+            for net in &instance.nets {
+                ensure!(is_net_name(net), "{}.{}: '{net}' is not a net name", self.name, instance.name);
+                *loads.entry(net).or_insert(0) += 1;
+            }
+            writeln!(text, "x{} {} {}", instance.name, instance.nets.join(" "), instance.cell)?;
+        }
+        for port in &self.ports {
+            ensure!(loads.contains_key(port), "{}: port {port} connects to nothing", self.name);
+        }
+        for (net, count) in loads {
+            ensure!(count > 1 || self.ports.contains(net), "{}: net {net} has a single connection", self.name);
+        }
+        writeln!(text, ".ends {}", self.name)?;
+        Ok(text)
+    }
+}
+
 fn is_net_name(net: &str) -> bool {
     !net.is_empty() && net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '[' || c == ']')
 }
@@ -261,6 +309,28 @@ mod tests {
         cell.devices[0].drain = "y_typo".into();
         let error = cell.to_spice(&kit).unwrap_err().to_string();
         assert!(error.contains("single terminal"), "{error}");
+    }
+
+    #[test]
+    fn composite_checks_its_instances() {
+        let cell = inverter();
+        let pair = Composite {
+            name: "pair".into(),
+            ports: vec!["a".into(), "y".into(), "vdd".into(), "vss".into()],
+            instances: vec![
+                Instance { name: "first".into(), cell: "inv".into(), nets: vec!["a".into(), "mid".into(), "vdd".into(), "vss".into()] },
+                Instance { name: "second".into(), cell: "inv".into(), nets: vec!["mid".into(), "y".into(), "vdd".into(), "vss".into()] },
+            ],
+        };
+        let text = pair.to_spice(&[&cell]).unwrap();
+        assert!(text.contains("xsecond mid y vdd vss inv\n"), "{text}");
+        let mut short = pair.clone();
+        short.instances[1].nets.pop();
+        assert!(short.to_spice(&[&cell]).unwrap_err().to_string().contains("connects 3 nets to the 4 ports"));
+        let mut dangling = pair.clone();
+        dangling.instances[1].nets[0] = "middle".into();
+        assert!(dangling.to_spice(&[&cell]).unwrap_err().to_string().contains("single connection"));
+        assert!(pair.to_spice(&[]).is_err());
     }
 
     #[test]

@@ -17,9 +17,9 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make test` | the crate's tests only |
+| `make test` | the crate's tests and the Python tests of the testbench drivers |
 | `make pending` | prints the open rows of signoff/pending |
-| `make characterize` | delay of rotation_switch plus delay_cell against the control voltage at tt, ss_hot and ff_cold, on the extracted netlists |
+| `make characterize` | delay of rotation_switch plus delay_cell against the control voltage at tt, ss_hot and ff_cold, on the netlists that signoff extracts (about 10 minutes) |
 
 ## Layout crates
 
@@ -38,7 +38,7 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | benches/ | ngspice decks and their drivers |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table and reports |
+| doc/ | design review table, the first sizes and the characterization of the cells |
 
 ## Command line
 

@@ -209,6 +209,10 @@ benches/cell_delay.py build/first_sizes/starving/x1.23.spice --jobs 3 --out buil
 
 At the bottom of the window at ff_cold, rise and fall of the trimmed cell part by 8 %, far from any lock point. Note that the 17 to 20 % of the earlier cell may not carry over. If it does, the trimmed cell after extraction lands near 250 ps at tt, but at 188 to 198 ps at ss_hot and 0.78 V. That is below T/8 at 600 MHz (208.3 ps) and above the 181 ps that the margin asks for, so the short end must be checked again on the extracted netlist.
 
+## Drawn sizes
+
+The block description (designs/ihp_sg13g2.toml) holds the sizes of the table in Sizes, except that the four starving widths are scaled by 1.12 to make up for the wiring and diffusion that extraction adds: mn_bias1 9.52 um (5 fingers), mp_bias1 15.12 um (9), mn_bias2 19.15 um (11) and mp_bias2 30.60 um (17). The factor came from one extracted run at f = 1, which gave 270.4 / 270.0 ps at tt and 0.6 V, and from the fit of the previous section. After extraction the drawn cell gives 246.5 / 249.7 ps at tt and 0.6 V and 191.5 / 194.6 ps at ss_hot and 0.78 V. These and the rest of the window are in Characterization of rotation_switch and delay_cell.
+
 ## Rotation switch
 
 The on-resistance of the prev gate at tt and mid-rail is 1.20 kOhm (Device data). The cell input is 7.20 um of gate width, or 14.78 fF at 2.05 fF/um, so the rule of the sizing core gives 17.7 ps against 20.8 ps (one tenth of T/8 at 600 MHz). The rule was evaluated at tt only. The switch stage delays at the other corners are in the stage tables above (23.3 / 31.2 ps at ss_hot and 0.78 V).
@@ -329,6 +333,5 @@ One transient of the testbench at tt and 0.6 V simulates 2.12 ns with 46 transis
 - sel driven by a gate instead of an ideal source
 - the switch rule at ss_hot and ff_cold, the crossing corners, power and area
 - a Monte Carlo of the cell delay
-- these sizes after extraction, since no layout of them exists yet, and the lock points of the trimmed sizes
+- the lock points of the trimmed sizes in the schematic (the extracted ones are in the characterization report)
 - the bias generator, so the PMOS bias follows vctrl exactly
-- the comparison of the crate's schematic netlist with the extracted one, because the crate's netlist in the build folder has since been regenerated with other sizes
