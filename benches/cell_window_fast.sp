@@ -32,6 +32,15 @@ xbuf_mid_n buf_mid tap_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuf_mid_p buf_mid tap_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xpair_mid_load tap_mid vss vss vbn_mid vbp_mid tap_mid_load vdd vss line_pair
 
+* the same at the middle bias through the ref gate of the switch under test
+xpair_ref_drive source vss vss vbn_mid vbp_mid tap0_ref vdd vss line_pair
+xbuf0_ref_n buf0_ref tap0_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbuf0_ref_p buf0_ref tap0_ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpair_ref vss tap0_ref vdd vbn_mid vbp_mid tap_ref vdd vss line_pair
+xbuf_ref_n buf_ref tap_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbuf_ref_p buf_ref tap_ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpair_ref_load tap_ref vss vss vbn_mid vbp_mid tap_ref_load vdd vss line_pair
+
 .tran 1p {start + 2*half} 0 10p
 
 .meas tran fast_rise_s trig v(tap0_fast) val={vdd/2} rise=1 targ v(tap_fast) val={vdd/2} rise=1
@@ -39,9 +48,14 @@ xpair_mid_load tap_mid vss vss vbn_mid vbp_mid tap_mid_load vdd vss line_pair
 .meas tran mid_rise_s trig v(tap0_mid) val={vdd/2} rise=1 targ v(tap_mid) val={vdd/2} rise=1
 .meas tran mid_fall_s trig v(tap0_mid) val={vdd/2} fall=1 targ v(tap_mid) val={vdd/2} fall=1
 
+.meas tran ref_rise_s trig v(tap0_ref) val={vdd/2} rise=1 targ v(tap_ref) val={vdd/2} rise=1
+.meas tran ref_fall_s trig v(tap0_ref) val={vdd/2} fall=1 targ v(tap_ref) val={vdd/2} fall=1
 .meas tran delay_fast_ps param='1e12 * max(fast_rise_s, fast_fall_s)'
 .meas tran delay_mid_rise_ps param='1e12 * mid_rise_s'
 .meas tran delay_mid_fall_ps param='1e12 * mid_fall_s'
+.meas tran ref_skew_rise_ps param='1e12 * (ref_rise_s - mid_rise_s)'
+.meas tran ref_skew_fall_ps param='1e12 * (ref_fall_s - mid_fall_s)'
+.meas tran switch_skew_ps param='1e12 * abs(ref_rise_s - mid_rise_s)'
 .meas tran rise_fall_pct param='100 * abs(mid_fall_s - mid_rise_s) / mid_rise_s'
 
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), and two cases that the first simulations of the cells brought up (S4 and S5). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, and S4 and S5 from ngspice runs. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch and delay_cell are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
+This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), and three cases that the first simulations of the cells brought up (S4 to S6). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, and S4 to S6 from ngspice runs. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch and delay_cell are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ This table holds the faults found in the design of the DSC timing front end befo
      - serious
      - open
      - charge-pump bench, lock bench
+   * - S6
+     - The ref gate of the switch passed a rising edge 3 ps later than the prev gate.
+     - serious
+     - fixed
+     - switch_path_skew row in signoff
 
 R1. The delay cell inverts
 --------------------------
@@ -123,7 +128,7 @@ R4. Control-voltage headroom
 :Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
 :Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
 :Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
-:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at every corner with an ideal bias (vbn = vctrl, vbp = vdd - vctrl). At vctrl = vdd - 0.3 V and ss_hot the pair takes 196.3 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) but not inside the 181.2 ps that the 15 % sizing margin asks for (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 17.6 ns at every corner (row cell_delay_slow_end, at least 359.4 ps). The window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
+:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at every corner with an ideal bias (vbn = vctrl, vbp = vdd - vctrl). At vctrl = vdd - 0.3 V and ss_hot the pair takes 196.0 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) but not inside the 181.2 ps that the 15 % sizing margin asks for (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 17.5 ns at every corner (row cell_delay_slow_end, at least 359.4 ps). The window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
 
 R5. Charge sharing in the pump
 ------------------------------
@@ -187,7 +192,7 @@ S1. Rise and fall delay of the delay cell
 :Failing case: In the order first chosen for the cell (starved, restoring, starved, restoring), a rising input makes both starved outputs fall, so both slow transitions are limited by the NMOS starving device. A falling input sees two PMOS-limited transitions. The loop sets only the rising delay. If falling edges are 20 % slower, then in state 0 at lock tap[7] falls at 0.70T and tap[0] at 0.65T. p[7] fires a second time from 0.65T to 0.70T, inside p[4] (0.625T to 0.75T), and two mixer switches conduct together. In the same first-order model the second pulse appears once the falling delay exceeds the rising delay by about 1/7 (14 %), and a little earlier with the dead time of pulse_gen.
 :Fix: The two starved stages stand next to each other, so every edge passes one NMOS-starved and one PMOS-starved transition and the rising and falling delays track each other. With S4 the restoring stages are gone and the cell is two starved inverters.
 :Covered by: The row cell_rise_fall of the project's configuration, which signoff runs on the extracted switch and cell at every corner (falling against rising delay at vctrl = 0.6 V, at most 5 %), and the characterization over the whole window.
-:Status: Fixed. The row gives 1.0 to 1.4 % over the three corners, and the lock points of the schematic lie within 1.5 %.
+:Status: Fixed. The row gives 0.2 to 1.1 % over the three corners, and the lock points of the extracted pair lie within 1.5 %.
 
 S2. Pump switching during the state sweep
 -----------------------------------------
@@ -211,13 +216,21 @@ S4. Four inversions at ss_hot
 :Failing case: With the cell ordered starved, starved, restoring, restoring and the transmission-gate switch in front, the pair took 280.0 ps (rise) and 272.6 ps (fall) at ss_hot with vctrl = 0.78 V, and still 265.7 ps with vctrl at the rail, in the schematic. T/8 of 600 MHz is 208.3 ps, and 181.2 ps with the 15 % sizing margin. Every stage took 50 to 75 ps at 1.08 V and 125 C, and the restoring inverters, driven by slow starved ramps, about 60 ps each, so no sizing of that cell reached 600 MHz or even 500 MHz at ss_hot. The lock_600 row would have failed at ss_hot.
 :Fix: The restoring inverters are removed, and the cell is two current-starved inverters. It still does not invert, and every edge still passes one NMOS-starved and one PMOS-starved transition. Its taps carry starved edges, so ref_driver becomes a starved inverter sized as stage 2, and the feedback buffers and pulse_gen take slow edges at their inputs.
 :Covered by: The rows cell_delay_fast_end (at most 208.3 ps, binding) and cell_delay_fast_margin (at most 181.2 ps, stretch) of the project's configuration, on the extracted switch and cell at every corner.
-:Status: Fixed for 600 MHz. After extraction line_pair takes 196.3 ps at ss_hot and 0.78 V, so the margin of 15 % is missed by 15.1 ps and stands on the pending list as a miss.
+:Status: Fixed for 600 MHz. After extraction line_pair takes 196.0 ps at ss_hot and 0.78 V, so the margin of 15 % is missed by 14.8 ps and stands on the pending list as a miss.
 
 S5. Delay gain between lock points
 ----------------------------------
 
-:Failing case: On the extracted switch and cell with ideal bias, the delay falls by 0.35 ps per mV of vctrl around the 600 MHz lock point at ss_hot (0.722 V) and by 4.3 ps per mV around the 400 MHz lock point at ff_cold (0.540 V). The loop gain per cycle is proportional to that slope at a fixed pump current and loop capacitor, so a gain of 0.5 at the steepest lock point leaves about 0.04 at the flattest, and a gain of 0.2 at the flattest gives about 2.4 at the steepest, where the loop rings or fails to settle. Neither end holds 0.2 to 0.5 over all corners and frequencies.
+:Failing case: On the extracted switch and cell with ideal bias, the delay falls by 0.34 ps per mV of vctrl around the 600 MHz lock point at ss_hot (0.728 V) and by 4.3 ps per mV around the 400 MHz lock point at ff_cold (0.540 V). The loop gain per cycle is proportional to that slope at a fixed pump current and loop capacitor, so a gain of 0.5 at the steepest lock point leaves about 0.04 at the flattest, and a gain of 0.2 at the flattest gives about 2.5 at the steepest, where the loop rings or fails to settle. Neither end holds 0.2 to 0.5 over all corners and frequencies.
 :Fix: Not yet designed. bias_gen can shape the transfer from vctrl to vbn and vbp so that the delay gain flattens over the window, or the pump current can track the bias current. The rule goes into the descriptions of bias_gen, charge_pump and loop_cap when they are built.
 :Covered by: The charge-pump bench and the lock bench at every corner and frequency (not built yet).
 :Status: Open.
+
+S6. Skew between the gates of the switch
+----------------------------------------
+
+:Failing case: In state r the reference reaches cell r through the ref gate of its switch, and every other cell takes its edge through a prev gate, so any difference between the two paths stays at position 0 in every state and survives DSC. With sel driven from outside and selb from the cell's inverter, the extracted ref path passed a rising edge 3.1 ps later than the prev path at tt and 5.2 ps later at ss_hot, with vctrl = 0.6 V (falling edge 3.6 and 5.4 ps earlier). The gate that an inverter holds moves with the channel charge of the switch, and the one held from outside does not, so the two paths see different gate drive. The whole budget of position-tied errors is 1 ps at 400 MHz (R3).
+:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. The rising-edge skew drops to 0.18 to 0.32 ps over the corners. What is left comes from the layout, where the ref gate pair stands in two slices of its own. 0.4 ps of the 1 ps budget is given to it.
+:Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, vctrl = 0.6 V, every corner, extracted line_pair).
+:Status: Fixed. The row gives 0.24 ps at tt, 0.32 ps at ss_hot and 0.18 ps at ff_cold. The falling-edge skew, which sets no pulse edge, is 0.4 to 0.8 ps.
 

@@ -65,7 +65,7 @@ fn cells_share_the_frame_they_are_given() {
 
 #[test]
 fn crossing_trunks_are_refused() {
-    // both gate pairs of the switch in shared columns: sel must lie above selb and below it
+    // both gate pairs of the switch in shared columns: selt must lie above selb and below it
     let kit = Kit::by_name("ihp-sg13g2").unwrap();
     let (circuit, _) = cells::build(&description(), "rotation_switch").unwrap();
     let row = |name: &str| -> Vec<_> {
@@ -74,6 +74,7 @@ fn crossing_trunks_are_refused() {
     };
     let slices = vec![
         Slice { pmos: row("mp_inv"), nmos: row("mn_inv") },
+        Slice { pmos: row("mp_buf"), nmos: row("mn_buf") },
         Slice { pmos: row("mp_prev"), nmos: row("mn_prev") },
         Slice { pmos: row("mp_ref"), nmos: row("mn_ref") },
     ];

@@ -78,20 +78,27 @@ fn circuit(name: &str, ports: &[&str], devices: Vec<Mos>) -> Circuit {
     }
 }
 
-/// sel high passes ref, sel low passes prev.
+/// sel high passes ref, sel low passes prev. Both gate polarities come from equal inverters, so
+/// that the ref gate and the prev gate see the same drive on their gates and pass an edge in the
+/// same time. An ideal or stiff sel on one gate pair and an inverter on the other left the ref path
+/// 3 ps slower than the prev path on a rising edge at tt, an error that stays at position 0 in
+/// every state.
 fn rotation_switch(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
     let mut devices = Devices { description, cell: "rotation_switch", list: Vec::new() };
     devices.add("mp_inv", Kind::Pmos, "selb", "sel", "vdd")?;
     devices.add("mn_inv", Kind::Nmos, "selb", "sel", "vss")?;
-    devices.add("mp_prev", Kind::Pmos, "out", "sel", "prev")?;
+    devices.add("mp_buf", Kind::Pmos, "selt", "selb", "vdd")?;
+    devices.add("mn_buf", Kind::Nmos, "selt", "selb", "vss")?;
+    devices.add("mp_prev", Kind::Pmos, "out", "selt", "prev")?;
     devices.add("mn_prev", Kind::Nmos, "out", "selb", "prev")?;
     devices.add("mp_ref", Kind::Pmos, "out", "selb", "ref")?;
-    devices.add("mn_ref", Kind::Nmos, "out", "sel", "ref")?;
+    devices.add("mn_ref", Kind::Nmos, "out", "selt", "ref")?;
 
     // the ref gate pair sits in slices of its own: sharing columns with the prev pair would ask
-    // sel and selb to pass each other in the channel
+    // selt and selb to pass each other in the channel
     let slices = vec![
         Slice { pmos: devices.series(&["mp_inv"])?, nmos: devices.series(&["mn_inv"])? },
+        Slice { pmos: devices.series(&["mp_buf"])?, nmos: devices.series(&["mn_buf"])? },
         Slice { pmos: devices.series(&["mp_prev"])?, nmos: devices.series(&["mn_prev"])? },
         Slice { pmos: devices.series(&["mp_ref"])?, nmos: Vec::new() },
         Slice { pmos: Vec::new(), nmos: devices.series(&["mn_ref"])? },
@@ -178,6 +185,7 @@ mod tests {
         assert_eq!(levels["out"], Some(true));
         let levels = cell.logic_levels(&[("sel", false), ("ref", true), ("prev", false)]).unwrap();
         assert_eq!(levels["out"], Some(false));
+        assert_eq!((levels["selb"], levels["selt"]), (Some(true), Some(false)));
     }
 
     #[test]

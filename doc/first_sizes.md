@@ -211,7 +211,7 @@ At the bottom of the window at ff_cold, rise and fall of the trimmed cell part b
 
 ## Drawn sizes
 
-The block description (designs/ihp_sg13g2.toml) holds the sizes of the table in Sizes, except that the four starving widths are scaled by 1.12 to make up for the wiring and diffusion that extraction adds: mn_bias1 9.52 um (5 fingers), mp_bias1 15.12 um (9), mn_bias2 19.15 um (11) and mp_bias2 30.60 um (17). The factor came from one extracted run at f = 1, which gave 270.4 / 270.0 ps at tt and 0.6 V, and from the fit of the previous section. After extraction the drawn cell gives 246.5 / 249.7 ps at tt and 0.6 V and 191.5 / 194.6 ps at ss_hot and 0.78 V. These and the rest of the window are in Characterization of rotation_switch and delay_cell.
+The block description (designs/ihp_sg13g2.toml) holds the sizes of the table in Sizes, except that the four starving widths are scaled by 1.12 to make up for the wiring and diffusion that extraction adds: mn_bias1 9.52 um (5 fingers), mp_bias1 15.12 um (9), mn_bias2 19.15 um (11) and mp_bias2 30.60 um (17). rotation_switch also holds a second inverter of the same size as the selb inverter (mp_buf 2.80 um in 2 fingers, mn_buf 1.40 um), which makes the gate signal selt from selb, so that the ref and prev gates are driven alike (Design review of the DSC timing front end, S6). The schematic runs of this report were made before it was added, with sel held ideal. The factor came from one extracted run at f = 1, which gave 270.4 / 270.0 ps at tt and 0.6 V, and from the fit of the previous section. The delays of the drawn cells after extraction are in Characterization of rotation_switch and delay_cell.
 
 ## Rotation switch
 
