@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use spectral_taps::cells;
 use spectral_taps::design::Description;
 use spectral_taps::kit::Kit;
-use spectral_taps::layout::{self, cell::Frame};
+use spectral_taps::layout;
 use spectral_taps::lef;
 
 const USAGE: &str = "usage: spectral-taps cells DESCRIPTION OUT
@@ -52,25 +52,13 @@ fn write_cells(path: &Path, out: &Path) -> Result<()> {
         built.push(cells::build(&description, name)?);
     }
 
-    // the cells share one height and one well edge so that they abut in the line
-    let mut height = 0;
-    for (circuit, slices) in &built {
-        height = height.max(layout::cell::draw(&kit, circuit, slices, None)?.height);
-    }
-    let mut ranges = Vec::new();
-    for (circuit, slices) in &built {
-        ranges.push(layout::cell::draw(&kit, circuit, slices, Some(Frame { height, well: None }))?.well_range);
-    }
-    let well = ranges.iter().map(|range| range.0).max().unwrap_or(0);
-    if ranges.iter().any(|range| well > range.1) {
-        bail!("the cells leave no common well edge: {ranges:?}");
-    }
+    let frame = layout::cell::common_frame(&kit, &built)?;
     for folder in ["spice", "gds", "lef"] {
         std::fs::create_dir_all(out.join(folder)).with_context(|| format!("cannot make {}", out.join(folder).display()))?;
     }
     let mut drawn = Vec::new();
     for (circuit, slices) in &built {
-        let layout = layout::cell::draw(&kit, circuit, slices, Some(Frame { height, well: Some(well) }))?;
+        let layout = layout::cell::draw(&kit, circuit, slices, Some(frame))?;
         std::fs::write(file(out, "spice", &circuit.name, "spice"), circuit.to_spice(&kit)?)?;
         write_views(&kit, &layout, out)?;
         drawn.push(layout);

@@ -34,6 +34,14 @@ class CellDelayFailures(unittest.TestCase):
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
             result, out = run(ROOT / "tests/cases/inverting_delay_cell.spice", folder=folder)
             self.assertNotEqual(result.returncode, 0, result.stdout + result.stderr)
+            self.assertIn("does not follow", result.stderr)
+            self.assertFalse(out.exists())
+
+    def test_cell_that_never_settles_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            result, out = run(ROOT / "tests/cases/stuck_delay_cell.spice", folder=folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("did not settle", result.stderr)
             self.assertFalse(out.exists())
 
 

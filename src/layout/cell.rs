@@ -137,6 +137,27 @@ pub struct Frame {
     pub well: Option<i64>,
 }
 
+/// The frame that cells abutting in one row share: the tallest cell's height, and a well edge
+/// that every cell can take.
+pub fn common_frame(kit: &Kit, cells: &[(Circuit, Vec<Slice>)]) -> Result<Frame> {
+    let mut height = 0;
+    for (circuit, slices) in cells {
+        height = height.max(draw(kit, circuit, slices, None)?.height);
+    }
+    let mut ranges = Vec::new();
+    for (circuit, slices) in cells {
+        ranges.push(draw(kit, circuit, slices, Some(Frame { height, well: None }))?.well_range);
+    }
+    Ok(Frame { height, well: Some(shared_well(&ranges)?) })
+}
+
+/// The lowest well edge inside every cell's legal range.
+fn shared_well(ranges: &[(i64, i64)]) -> Result<i64> {
+    let well = ranges.iter().map(|range| range.0).max().context("no cells to frame")?;
+    ensure!(ranges.iter().all(|range| well <= range.1), "the cells leave no common well edge: {ranges:?}");
+    Ok(well)
+}
+
 /// A wire that leaves a strip for the channel: a diffusion stub, a gate or a bar's tap.
 struct Entry {
     x: i64,
@@ -585,6 +606,16 @@ mod tests {
 
     fn free(nets: &[&str]) -> BTreeMap<String, BTreeSet<String>> {
         nets.iter().map(|net| (net.to_string(), BTreeSet::new())).collect()
+    }
+
+    #[test]
+    fn shared_well_is_the_highest_lower_bound() {
+        assert_eq!(shared_well(&[(1000, 3000), (1500, 2000)]).unwrap(), 1500);
+        assert_eq!(shared_well(&[(1500, 2000), (1000, 3000)]).unwrap(), 1500);
+        assert_eq!(shared_well(&[(1000, 1500), (1500, 2000)]).unwrap(), 1500);
+        assert!(shared_well(&[(1000, 1495), (1500, 2000)]).is_err());
+        assert!(shared_well(&[(1500, 2000), (1000, 1495)]).is_err());
+        assert!(shared_well(&[]).is_err());
     }
 
     #[test]
