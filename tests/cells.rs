@@ -140,3 +140,18 @@ fn line_pair_joins_switch_and_cell() {
     let error = message(spectral_taps::layout::compose::line_pair(&kit, &drawn[0], &taller).unwrap_err());
     assert!(error.contains("differ in height"), "{error}");
 }
+
+#[test]
+fn rebuilt_gds_is_the_same_file() {
+    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let (circuit, slices) = cells::build(&description(), "rotation_switch").unwrap();
+    let layout = draw(&kit, &circuit, &slices, None).unwrap();
+    let folder = Path::new("build/tests");
+    std::fs::create_dir_all(folder).unwrap();
+    let (first, second) = (folder.join("first.gds"), folder.join("second.gds"));
+    spectral_taps::layout::gds::write(&kit, &layout, &first).unwrap();
+    // the GDS clock counts whole seconds
+    std::thread::sleep(std::time::Duration::from_millis(1100));
+    spectral_taps::layout::gds::write(&kit, &layout, &second).unwrap();
+    assert_eq!(std::fs::read(&first).unwrap(), std::fs::read(&second).unwrap());
+}

@@ -23,7 +23,7 @@ Other targets:
 
 ## Layout crates
 
-GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are left at zero so that a rebuild gives the same file.
+GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
 
 ## Layout
 
