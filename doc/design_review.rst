@@ -144,7 +144,7 @@ R6. CI time
 :Failing case: The lock bench was counted low, and at 250 ns for every run it takes 34.7 core minutes rather than 28. A fault on a phase_error row that spans three frequencies runs nine points, not six. signoff runs the faults after every other check, each on one core, and the cell list adds up to about 335 transistors. Together these put CI at 54 to 77 minutes on 2 cores.
 :Fix: phase_error is split by frequency and the fault is placed on phase_error_600. A higher loop gain lets the lock bench stop at 80 cycles, and mc_taps settles in 12 cycles and spends two cycles per state with the pump held. The budget now comes to about 50.5 minutes. The cost per transistor is an estimate from a device chain, so the budget is redone from the first extracted runs before the benches are fixed.
 :Covered by: .ci/run, which prints its wall time per phase (build, tests, signoff), and the timing of the first extracted delay_cell transient. The first extracted lock run and mc_taps sample are timed once those benches exist (not built yet), and the times go into a report.
-:Status: In progress. The first extracted transients cost far more than the device chain suggested. The cell_fast bench of signoff, run alone at tt (six extracted line_pair instances and eight buffer devices, 92 transistors of the schematic, 446 devices after extraction, 4.1 ns simulated), took 6.9 s of analysis time, 18 ms per schematic transistor and simulated ns, or 3.7 ms per extracted device. The cells are wide multi-finger devices and Magic writes every finger as a device, so the schematic count under-states the netlist, and the budget must be redone in extracted devices before the lock bench is fixed.
+:Status: In progress. The first extracted transients cost far more than the device chain suggested. The cell_fast bench of signoff, run alone at tt (nine extracted line_pair instances and twelve buffer devices, 156 transistors of the schematic, 696 devices after extraction, 4.1 ns simulated), took 11.9 s of analysis time, 19 ms per schematic transistor and simulated ns, or 4.2 ms per extracted device. The cells are wide multi-finger devices and Magic writes every finger as a device, so the schematic count under-states the netlist, and the budget must be redone in extracted devices before the lock bench is fixed.
 
 R7. SKY130 in the time budget
 -----------------------------
