@@ -78,11 +78,9 @@ fn circuit(name: &str, ports: &[&str], devices: Vec<Mos>) -> Circuit {
     }
 }
 
-/// sel high passes ref, sel low passes prev. Both gate polarities come from equal inverters, so
-/// that the ref gate and the prev gate see the same drive on their gates and pass an edge in the
-/// same time. An ideal or stiff sel on one gate pair and an inverter on the other left the ref path
-/// 3 ps slower than the prev path on a rising edge at tt, an error that stays at position 0 in
-/// every state.
+/// sel high passes ref, sel low passes prev. Both gate polarities come from equal inverters,
+/// because a gate pair held from outside and one held by an inverter passed edges 3 ps apart, an
+/// error that stays at position 0 in every state.
 fn rotation_switch(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
     let mut devices = Devices { description, cell: "rotation_switch", list: Vec::new() };
     devices.add("mp_inv", Kind::Pmos, "selb", "sel", "vdd")?;

@@ -57,6 +57,13 @@ const LAYERS: &[&str] = &[
     "metal2_text", "psd", "via1", "via2", "metal3", "metal3_pin", "metal3_text", "nwell", "boundary",
 ];
 
+/// Rules that the generators read; a kit description must give every one.
+const RULES: &[&str] = &[
+    "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "M1.b", "M1.c1",
+    "M1.d", "M2.a", "M2.b", "M2.c", "M2.d", "M3.a", "M3.c", "M3.c1", "NW.c", "NW.d", "NW.e", "V1.a", "V1.b", "V1.c",
+    "V1.c1", "V2.a", "V2.c1", "pSD.c1", "pSD.d1", "pSD.i", "pSD.j",
+];
+
 impl Kit {
     pub fn names() -> Vec<&'static str> {
         BUILT_IN.iter().map(|(name, _)| *name).collect()
@@ -88,6 +95,11 @@ impl Kit {
         for layer in LAYERS {
             if !self.layers.contains_key(*layer) {
                 bail!("layer {layer} is missing");
+            }
+        }
+        for rule in RULES {
+            if !self.rules.contains_key(*rule) {
+                bail!("rule {rule} is missing");
             }
         }
         for (name, value) in &self.rules {
@@ -150,6 +162,13 @@ mod tests {
     fn garbled_file_fails() {
         let error = Kit::from_file(Path::new("tests/cases/kit_garbled.toml")).unwrap_err();
         assert!(format!("{error:#}").contains("garbled"), "{error:#}");
+    }
+
+    #[test]
+    fn kit_without_rule_fails() {
+        let text = include_str!("ihp_sg13g2.toml").replace("\"Cnt.f\" = 0.11\n", "");
+        let error = Kit::parse(&text, "test").unwrap_err();
+        assert!(format!("{error:#}").contains("rule Cnt.f is missing"), "{error:#}");
     }
 
     #[test]
