@@ -68,7 +68,8 @@ fn write_cells(path: &Path, out: &Path) -> Result<()> {
     let pair = cells::line_pair();
     let circuits: Vec<_> = built.iter().map(|(circuit, _)| circuit).collect();
     std::fs::write(file(out, "spice", &pair.name, "spice"), pair.to_spice(&circuits)?)?;
-    let layout = layout::compose::line_pair(&kit, &drawn[0], &drawn[1])?;
+    let children: Vec<_> = circuits.iter().copied().zip(&drawn).collect();
+    let layout = layout::compose::row(&kit, &pair, &children)?;
     write_views(&kit, &layout, out)?;
     Ok(())
 }

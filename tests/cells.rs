@@ -123,22 +123,26 @@ fn well_edge_outside_its_range_is_refused() {
 #[test]
 fn line_pair_joins_switch_and_cell() {
     let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let mut drawn = Vec::new();
-    for name in cells::NAMES {
-        let (circuit, slices) = cells::build(&description(), name).unwrap();
-        drawn.push(draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: 12000, well: None })).unwrap());
-    }
-    let pair = spectral_taps::layout::compose::line_pair(&kit, &drawn[0], &drawn[1]).unwrap();
+    let frame = |height| Some(spectral_taps::layout::cell::Frame { height, well: None });
+    let built: Vec<_> = cells::NAMES.iter().map(|name| cells::build(&description(), name).unwrap()).collect();
+    let drawn: Vec<_> = built.iter().map(|(circuit, slices)| draw(&kit, circuit, slices, frame(12000)).unwrap()).collect();
+    let children: Vec<_> = built.iter().map(|(circuit, _)| circuit).zip(&drawn).collect();
+    let composite = cells::line_pair();
+    let pair = spectral_taps::layout::compose::row(&kit, &composite, &children).unwrap();
     assert_eq!(pair.width, drawn[0].width + drawn[1].width);
-    for port in cells::line_pair().ports {
-        assert!(pair.pins.iter().any(|pin| pin.net == port), "no pin for {port}");
+    for port in &composite.ports {
+        assert!(pair.pins.iter().any(|pin| &pin.net == port), "no pin for {port}");
     }
     assert_eq!(pair.rects.iter().filter(|rect| rect.layer == "via2").count(), 2);
+    let tap = pair.pins.iter().find(|pin| pin.net == "tap").unwrap();
+    assert!(tap.rect.x0 > drawn[0].width, "tap must be the cell's output pin");
 
-    let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
-    let taller = draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: 12005, well: None })).unwrap();
-    let error = message(spectral_taps::layout::compose::line_pair(&kit, &drawn[0], &taller).unwrap_err());
+    let taller = draw(&kit, &built[1].0, &built[1].1, frame(12005)).unwrap();
+    let children = vec![(&built[0].0, &drawn[0]), (&built[1].0, &taller)];
+    let error = message(spectral_taps::layout::compose::row(&kit, &composite, &children).unwrap_err());
     assert!(error.contains("differ in height"), "{error}");
+    let error = message(spectral_taps::layout::compose::row(&kit, &composite, &children[..1]).unwrap_err());
+    assert!(error.contains("no layout of delay_cell"), "{error}");
 }
 
 #[test]
