@@ -5,6 +5,8 @@ SIGNOFF_CONFIG := signoff/dll_sg13g2.toml
 
 .PHONY: all cells test check signoff pending characterize clean
 
+TEST_INPUTS := Cargo.toml Cargo.lock $(shell find src tests benches designs -type f -not -name '*.pyc')
+
 all: cells
 
 $(BIN): Cargo.toml Cargo.lock $(shell find src -type f)
@@ -13,10 +15,14 @@ $(BIN): Cargo.toml Cargo.lock $(shell find src -type f)
 cells: $(BIN)
 	$(BIN) cells $(DESCRIPTION) build
 
-test:
+# the stamp keeps make check from running the tests again after make test
+test: build/tests.ok
+
+build/tests.ok: $(TEST_INPUTS)
 	$(CARGO) test --release --locked
 	mkdir -p build
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+	touch $@
 
 signoff: cells
 	signoff run $(SIGNOFF_CONFIG)

@@ -262,7 +262,10 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     let last_track = first_track + rules.track * (track_count as i64 - 1);
     let well_gap = kit.rule("NW.c") + kit.rule("NW.d");
     let mut pmos_bottom = (last_track + margin).max(nmos_top + well_gap).max(nmos_top + kit.rule("pSD.i") + kit.rule("pSD.j"));
-    let natural = pmos_bottom + pmos_width + 870;
+    // above the PMOS strips: implant enclosure, tap spacing, the n-well tap and the well's enclosure of it
+    let tap_height = 300;
+    let above_pmos = kit.rule("pSD.i") + kit.rule("pSD.d1") + tap_height + kit.rule("NW.e");
+    let natural = pmos_bottom + pmos_width + above_pmos;
     let height = match frame {
         Some(frame) => {
             ensure!(frame.height >= natural, "{} needs a height of {} nm, more than the frame's {}", circuit.name, natural, frame.height);
@@ -295,7 +298,8 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     layout.add(Rect::new("nwell", 0, nwell_bottom, width, height));
     let implant_bottom = nwell_bottom + kit.rule("NW.c") - kit.rule("pSD.i");
     layout.add(Rect::new("psd", 0, implant_bottom, width, pmos_top + kit.rule("pSD.i")));
-    let ntap = (pmos_top + kit.rule("pSD.i") + kit.rule("pSD.d1"), pmos_top + kit.rule("pSD.i") + kit.rule("pSD.d1") + 300);
+    let ntap_bottom = pmos_top + kit.rule("pSD.i") + kit.rule("pSD.d1");
+    let ntap = (ntap_bottom, ntap_bottom + tap_height);
     let tap_inset = kit.rule("NW.e") + 10;
     for (y0, y1, implant) in [(tap_active.0, tap_active.1, true), (ntap.0, ntap.1, false)] {
         layout.add(Rect::new("activ", tap_inset, y0, width - tap_inset, y1));

@@ -17,7 +17,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make test` | the crate's tests and the Python tests of the testbench drivers |
+| `make test` | the crate's tests and the Python tests of the testbench drivers, run again whenever a source, test, bench or description has changed |
 | `make pending` | prints the open rows of signoff/pending |
 | `make characterize` | delay of rotation_switch plus delay_cell against the control voltage at tt, ss_hot and ff_cold, on the netlists that signoff extracts (about 10 minutes) |
 
