@@ -2,14 +2,15 @@ CARGO ?= cargo
 BIN := build/target/release/spectral-taps
 DESCRIPTION := designs/ihp_sg13g2.toml
 SIGNOFF_CONFIG := signoff/dll_sg13g2.toml
+JOBS ?= $(shell nproc)
 
 .PHONY: all cells test check signoff pending characterize clean
 
-TEST_INPUTS := Cargo.toml Cargo.lock $(shell find src tests benches designs -type f -not -name '*.pyc')
+TEST_INPUTS := Cargo.toml Cargo.lock $(shell find src tests benches designs -type f)
 
 all: cells
 
-$(BIN): Cargo.toml Cargo.lock $(shell find src -type f)
+$(BIN): Cargo.toml Cargo.lock $(shell find src -type f) benches/cell_delay.sp
 	$(CARGO) build --release --locked
 
 cells: $(BIN)
@@ -21,7 +22,6 @@ test: build/tests.ok
 build/tests.ok: $(TEST_INPUTS)
 	$(CARGO) test --release --locked
 	mkdir -p build
-	python3 -m unittest discover -s tests -p 'test_*.py' -v
 	touch $@
 
 signoff: cells
@@ -37,7 +37,8 @@ check: test cells
 
 characterize: cells
 	signoff extract $(SIGNOFF_CONFIG) rotation_switch delay_cell
-	python3 benches/cell_delay.py build/extracted/rotation_switch.spice build/extracted/delay_cell.spice --jobs 3 --out build/cell_delay/extracted.txt --run-dir build/cell_delay/extracted
+	$(BIN) characterize $(DESCRIPTION) build/extracted/rotation_switch.spice build/extracted/delay_cell.spice \
+		--jobs $(JOBS) --out build/cell_delay/extracted.txt --run-dir build/cell_delay/extracted
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 cell_delay: rotation_switch plus delay_cell against vctrl
-* run.spice is written by cell_delay.py in the run folder: model section, temperature, cell netlists and the parameters below
-.include run.spice
+* spectral-taps characterize puts the models, the temperature, the cell netlists and the parameters
+* vsupply, vctrl, start, half and stop after the title line
 
 * feedback buffer input, output left open
 .subckt feedback_buffer in vdd vss

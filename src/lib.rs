@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod cells;
 pub mod design;
 pub mod kit;

@@ -1,15 +1,23 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
+use spectral_taps::bench::delay::{self, Sweep, SETTLE};
+use spectral_taps::bench::ngspice::Ngspice;
 use spectral_taps::cells;
 use spectral_taps::design::Description;
 use spectral_taps::kit::Kit;
 use spectral_taps::layout;
 use spectral_taps::lef;
 
-const USAGE: &str = "usage: spectral-taps cells DESCRIPTION OUT
-  writes OUT/spice/CELL.spice, OUT/gds/CELL.gds and OUT/lef/CELL.lef for every cell of the description";
+const USAGE: &str = "usage:
+  spectral-taps cells DESCRIPTION OUT
+      writes OUT/spice/CELL.spice, OUT/gds/CELL.gds and OUT/lef/CELL.lef for every cell of the description
+  spectral-taps characterize DESCRIPTION NETLIST... [--corner NAME]... [--vctrl VOLTS]... [--jobs N]
+                             [--stages] [--starving-scale FACTOR] [--out FILE] [--run-dir FOLDER]
+      delay of rotation_switch plus delay_cell against vctrl at the corners of the description's kit
+  spectral-taps deck DESCRIPTION DECK FOLDER
+      runs one ngspice deck in FOLDER with the models of the description's kit and prints its values";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -25,6 +33,8 @@ fn main() -> ExitCode {
 fn run(args: &[String]) -> Result<()> {
     match args.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
         ["cells", description, out] => write_cells(Path::new(description), Path::new(out)),
+        ["characterize", description, rest @ ..] => characterize(Path::new(description), rest),
+        ["deck", description, deck, folder] => run_deck(Path::new(description), Path::new(deck), Path::new(folder)),
         ["help"] | ["--help"] => {
             println!("{USAGE}");
             Ok(())
@@ -71,5 +81,80 @@ fn write_cells(path: &Path, out: &Path) -> Result<()> {
     let children: Vec<_> = circuits.iter().copied().zip(&drawn).collect();
     let layout = layout::compose::row(&kit, &pair, &children)?;
     write_views(&kit, &layout, out)?;
+    Ok(())
+}
+
+fn kit_of(description: &Path) -> Result<Kit> {
+    Kit::by_name(&Description::from_file(description)?.kit)
+}
+
+fn characterize(description: &Path, args: &[&str]) -> Result<()> {
+    let kit = kit_of(description)?;
+    let mut netlists = Vec::new();
+    let mut corners = Vec::new();
+    let mut vctrl = Vec::new();
+    let mut jobs = 1;
+    let mut stages = false;
+    let mut factor = None;
+    let mut out = PathBuf::from("build/cell_delay/cell_delay.txt");
+    let mut run_dir = PathBuf::from("build/cell_delay");
+
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = |option: &str| words.next().copied().with_context(|| format!("{option} needs a value\n{USAGE}"));
+        match *word {
+            "--corner" => corners.push(kit.corner(value("--corner")?)?.clone()),
+            "--vctrl" => vctrl.push(number(value("--vctrl")?, "--vctrl")?),
+            "--jobs" => jobs = value("--jobs")?.parse().ok().filter(|&count| count > 0).context("--jobs needs a count of 1 or more")?,
+            "--stages" => stages = true,
+            "--starving-scale" => factor = Some(number(value("--starving-scale")?, "--starving-scale")?),
+            "--out" => out = PathBuf::from(value("--out")?),
+            "--run-dir" => run_dir = PathBuf::from(value("--run-dir")?),
+            option if option.starts_with("--") => bail!("unknown option {option}\n{USAGE}"),
+            netlist => netlists.push(PathBuf::from(netlist)),
+        }
+    }
+    ensure!(!netlists.is_empty(), "no netlist given\n{USAGE}");
+    for volts in &vctrl {
+        ensure!(*volts > 0.0, "--vctrl {volts} is not a control voltage");
+    }
+    if corners.is_empty() {
+        corners = kit.corners.clone();
+    }
+
+    // no table is left from an earlier run when this one fails
+    if out.exists() {
+        std::fs::remove_file(&out).with_context(|| format!("cannot remove {}", out.display()))?;
+    }
+    let run_dir = std::path::absolute(&run_dir)?;
+    if let Some(factor) = factor {
+        netlists = delay::scaled_netlists(&netlists, factor, &run_dir.join("netlists"))?;
+    }
+    let ngspice = Ngspice::for_kit(&kit)?;
+    let sweep = Sweep { corners, vctrl, stages, jobs, settle: SETTLE };
+    let result = delay::characterize(&kit, &ngspice, &netlists, &sweep, &run_dir)?;
+
+    let table = result.table();
+    if let Some(folder) = out.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    }
+    std::fs::write(&out, &table).with_context(|| format!("cannot write {}", out.display()))?;
+    print!("{table}");
+    Ok(())
+}
+
+fn number(text: &str, option: &str) -> Result<f64> {
+    text.parse::<f64>().ok().filter(|value| value.is_finite()).with_context(|| format!("{option} {text} is not a number"))
+}
+
+fn run_deck(description: &Path, deck: &Path, folder: &Path) -> Result<()> {
+    let kit = kit_of(description)?;
+    let text = std::fs::read_to_string(deck).with_context(|| format!("cannot read deck {}", deck.display()))?;
+    let output = Ngspice::for_kit(&kit)?.run(folder, &text)?;
+    ensure!(output.failed.is_empty(), "measures failed: {}, see {}", output.failed.join(", "), output.log().display());
+    ensure!(!output.values.is_empty(), "the deck printed no values, see {}", output.log().display());
+    for (name, value) in &output.values {
+        println!("{name} = {value:e}");
+    }
     Ok(())
 }

@@ -5,6 +5,8 @@ use anyhow::{bail, ensure, Context, Result};
 
 use crate::kit::Kit;
 
+pub mod read;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
     Nmos,
