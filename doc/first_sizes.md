@@ -306,7 +306,7 @@ No Monte Carlo was run. The estimate uses the threshold coefficients of the kit'
 | fall | mp_bias1 | 1.66 | 1.53 % | 0.457 | 0.70 % |
 | fall | mn_bias2 | 2.62 | 2.71 % | 0.429 | 1.16 % |
 
-The contributions add to 1.9 % of the cell delay for the rising edge (4.6 ps) and 1.4 % for the falling edge (3.4 ps), one sigma, near the 2 % target for the starving devices (DSC timing front end, Budgets). mn_bias1 dominates, because stage 1 has the smaller load and the NMOS the larger coefficient. The share of the starving devices is larger than in the four-inversion cell, where the restoring stages took about 40 % of the delay, and this is what set the overall size of the pair. The drawn starving devices are 1.12 times as wide (see Drawn sizes). The threshold term goes as one over the square root of the area, so for them the estimate falls by about 5 %, with their larger share of a delay that extraction lengthens left out.
+The contributions add to 1.9 % of the cell delay for the rising edge (4.6 ps) and 1.4 % for the falling edge (3.4 ps), one sigma, near the 2 % target for the starving devices (DSC timing front end, Budgets). mn_bias1 dominates, because stage 1 has the smaller load and the NMOS the larger coefficient. The share of the starving devices is larger than in the four-inversion cell, where the restoring stages took about 40 % of the delay, and this is what set the overall size of the pair. The drawn starving devices are 1.12 times as wide (see Drawn sizes). The threshold term goes as one over the square root of the area, so for them the estimate falls by about 5 %.
 
 ## Four inversions at ss_hot
 
