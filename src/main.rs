@@ -152,6 +152,7 @@ fn run_deck(description: &Path, deck: &Path, folder: &Path) -> Result<()> {
     let text = std::fs::read_to_string(deck).with_context(|| format!("cannot read deck {}", deck.display()))?;
     let output = Ngspice::for_kit(&kit)?.run(folder, &text)?;
     ensure!(output.failed.is_empty(), "measures failed: {}, see {}", output.failed.join(", "), output.log().display());
+    ensure!(output.garbled.is_empty(), "no number for {}, see {}", output.garbled.join(", "), output.log().display());
     ensure!(!output.values.is_empty(), "the deck printed no values, see {}", output.log().display());
     for (name, value) in &output.values {
         println!("{name} = {value:e}");

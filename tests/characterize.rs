@@ -162,3 +162,13 @@ fn deck_command_refuses_a_failed_measure() {
     assert!(!output.status.success());
     assert!(stderr(&output).contains("measures failed: never"), "{}", stderr(&output));
 }
+
+#[test]
+fn deck_command_refuses_a_garbled_value() {
+    let run = folder("deck_garbled");
+    let deck = run.join("deck_in.sp");
+    std::fs::write(&deck, "one resistor\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho broken = 1.2.3\n.endc\n.end\n").unwrap();
+    let output = Command::new(BINARY).args(["deck", "designs/ihp_sg13g2.toml"]).arg(&deck).arg(run.join("run")).output().unwrap();
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("no number for broken"), "{}", stderr(&output));
+}
