@@ -2,7 +2,7 @@
 
 spectral-taps sizes, draws and checks the multiphase timing front end of one channel of an on-chip RF waveform sampler. The front end is an 8-tap delay-locked line whose delay cells are rotated through the line positions (delay spread cancellation, DSC), and it drives an 8-phase passive mixer. The block is described once in Rust and built on IHP SG13G2 at 1.2 V, with SKY130 at 1.8 V to follow.
 
-The crate writes one SPICE subcircuit, one GDS and one LEF for every cell. Every device and wire is drawn by the crate's own generators in the kit's layers and rules, and no kit cell or PCell is copied or instantiated.
+The crate writes one SPICE subcircuit, one GDS and one LEF for every cell. Every device and wire is drawn by the crate's own generators in the kit's layers and rules, and no kit cell or PCell is copied or instantiated. The characterization of the cells runs in the crate too, through its own ngspice runner.
 
 ## Fresh machine
 
@@ -11,34 +11,50 @@ The crate writes one SPICE subcircuit, one GDS and one LEF for every cell. Every
 | `make` | builds the crate and writes every cell's netlist, GDS and LEF into build/ (the main job) |
 | `make check` | runs the crate's tests, builds the cells, prints the open rows of signoff/pending and runs `signoff run signoff/dll_sg13g2.toml` (the test command) |
 
-The tools needed are Rust (cargo), ngspice 45, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the kit's DRC deck, LVS with Magic and Netgen, extraction, the LEF checks, the specification's benches and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, which is not a sign-off. `.ci/run` installs what the distribution provides, runs `make check` and prints its wall time per phase.
+Only a run whose last line is SIGNOFF PASS is signed off. Today `make check` ends with SIGNOFF OPEN and exit status 0, because the spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off.
 
-Other targets:
+### Tools
 
-| Command | What it does |
+| Tool | Version in use | Needed by | How it comes onto a machine |
+|---|---|---|---|
+| Rust (cargo, rustc) | 1.95.0 | everything | rustup; .ci/run expects it in /root/.cargo/bin with RUSTUP_HOME=/root/.rustup |
+| ngspice | 45 | tests, `make characterize`, sign-off benches | expected on PATH |
+| Magic | 8.3.629 | DRC, extraction and LVS in sign-off | expected on PATH |
+| Netgen | 1.5.321 | LVS in sign-off | expected on PATH |
+| KLayout | 0.30.8 | the kit's DRC deck in sign-off | expected on PATH |
+| signoff | 1.6c | `make check`, `make characterize` (extraction) | expected on PATH; it is the sign-off command and is never edited |
+| IHP SG13G2 kit | as installed under $PDK_ROOT/ihp-sg13g2 | models, OSDI libraries, rule decks | expected under $PDK_ROOT (/opt/pdk when unset) |
+| GNU make | 4.4.1 | every target | installed by .ci/run from the distribution when missing |
+
+Crates come from crates.io through Cargo.lock, into build/cargo-home when .ci/run runs. `.ci/run` installs make when it is missing, checks that every other tool and the kit are present and stops with an error naming the first one missing, runs `make cells`, `make test` and `make check`, and prints its wall time per phase into build/ci-times.txt. It passes with an empty HOME.
+
+### Run times
+
+Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 0,1`) and an empty HOME, and `make characterize` run afterwards in the same clone on all 8 cores:
+
+| Command | Wall time |
 |---|---|
-| `make test` | the crate's tests and the Python tests of the testbench drivers, run again whenever a source, test, bench or description has changed |
-| `make pending` | prints the open rows of signoff/pending |
-| `make characterize` | delay of rotation_switch plus delay_cell against the control voltage at tt, ss_hot and ff_cold, on the netlists that signoff extracts (about 10 minutes) |
+| `make` | 69 s, most of it fetching and compiling the crates |
+| `make check` | 145 s after `make`: 64 s of tests, 81 s of sign-off |
+| `make characterize` | 9 min 36 s, three corners at once; the points at vctrl = 0.30 V take most of it |
 
-## Layout crates
-
-GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
-
-## Layout
+### Results
 
 | Path | Contents |
 |---|---|
-| src/kit/ | kit descriptions: devices, layers, the design rules used by the generators under their names in the kit's layout rules, corners and model sections |
-| src/netlist/ | circuits, the SPICE writer and a switch-level evaluator used by the tests |
-| src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
-| src/lef/ | the LEF writer |
-| src/cells/ | the topology and floorplan of each cell |
-| designs/ | the block's description on each kit: frequency range and device sizes |
-| benches/ | ngspice decks and their drivers |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table, the first sizes and the characterization of the cells |
+| build/spice/, build/gds/, build/lef/ | one netlist, GDS and LEF per cell, from `make` |
+| build/signoff/dll_sg13g2/report.json | the verdict, every check with its items and every figure of the last `signoff run` |
+| build/signoff/dll_sg13g2/spec/table.md | the specification table of the last run, row by row and corner by corner |
+| build/cell_delay/extracted.txt | the delay table of `make characterize`, and build/cell_delay/extracted/ its run folders |
+| build/ci-times.txt | the phase times of the last .ci/run |
+
+## Other targets
+
+| Command | What it does |
+|---|---|
+| `make test` | the crate's tests, run again whenever a source, test, bench or description has changed |
+| `make pending` | prints the open rows of signoff/pending |
+| `make characterize` | delay of rotation_switch plus delay_cell against the control voltage at the kit's corners, on the netlists that signoff extracts; `JOBS=N` sets how many corners run at once (default: the number of cores) |
 
 ## Command line
 
@@ -47,3 +63,36 @@ spectral-taps cells DESCRIPTION OUT
 ```
 
 writes OUT/spice/CELL.spice, OUT/gds/CELL.gds and OUT/lef/CELL.lef for every cell of the description. A kit name that the crate does not know, a missing or garbled description and a device below the kit's minimum size are refused with an error.
+
+```
+spectral-taps characterize DESCRIPTION NETLIST... [--corner NAME]... [--vctrl VOLTS]... [--jobs N]
+                           [--stages] [--starving-scale FACTOR] [--out FILE] [--run-dir FOLDER]
+```
+
+runs benches/cell_delay.sp on netlists that define rotation_switch and delay_cell, and writes the rising and falling delay of one switch and cell pair against vctrl into FILE (build/cell_delay/cell_delay.txt by default). The corners, supplies, temperatures and model sections come from the kit description of DESCRIPTION. Without --vctrl the control window runs from 0.30 V to vdd - 0.30 V in 50 mV steps. Each corner steps down the window in its own run folders (FOLDER/CORNER/vctrl_X.XXX, each with its deck.spice, .spiceinit and ngspice.log), and --jobs corners run at once. The half period of a point is 1 ns times a power of two, at least four times the longest delay of the point before, and it is doubled until the output tap has settled, at most eight times (256 ns). --stages adds the delay of the switch and of each stage of delay_cell, through its internal nets n1, n2 and so on. --starving-scale writes a copy of the netlist with the starving devices of delay_cell scaled by FACTOR into FOLDER/netlists/ and runs that copy. A missing or garbled netlist, an ngspice error, a failed measure, a point that does not settle and a delay that is not positive (an inverting cell) end the command with an error, and no table is written.
+
+```
+spectral-taps deck DESCRIPTION DECK FOLDER
+```
+
+runs one ngspice deck in FOLDER with the kit's model path and OSDI libraries, one thread and a fixed seed, and prints every value that the deck printed as "name = number". An ngspice error or a failed measure is an error.
+
+## Layout crates
+
+GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| src/kit/ | kit descriptions: devices, layers, the design rules used by the generators under their names in the kit's layout rules, corners, model sections and OSDI libraries |
+| src/netlist/ | circuits, the SPICE writer, a reader of SPICE subcircuits and a switch-level evaluator used by the tests |
+| src/bench/ | the ngspice runner and the delay characterization |
+| src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
+| src/lef/ | the LEF writer |
+| src/cells/ | the topology and floorplan of each cell |
+| designs/ | the block's description on each kit: frequency range and device sizes |
+| benches/ | ngspice decks for sign-off and characterization |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/cases/, tests/faults/ | own test inputs and the fault patches |
+| doc/ | design review table, the first sizes and the characterization of the cells |
