@@ -68,20 +68,21 @@ fn scaled_starving_devices_give_the_recorded_delay() {
     assert!(table.contains("   0.600    229.2    235.8"), "{table}");
 }
 
-#[test]
-fn missing_netlist_fails_without_a_table() {
-    let (output, out) = command("missing", "tests/cases/no_such_netlist.spice", &[]);
+fn refused_without_a_table(name: &str, netlist: &str, expected: &str) {
+    let (output, out) = command(name, netlist, &[]);
     assert!(!output.status.success());
-    assert!(stderr(&output).contains("cannot read netlist"), "{}", stderr(&output));
+    assert!(stderr(&output).contains(expected), "{}", stderr(&output));
     assert!(!out.exists());
 }
 
 #[test]
+fn missing_netlist_fails_without_a_table() {
+    refused_without_a_table("missing", "tests/cases/no_such_netlist.spice", "cannot read netlist");
+}
+
+#[test]
 fn garbled_netlist_fails_without_a_table() {
-    let (output, out) = command("garbled", "tests/cases/garbled_netlist.spice", &[]);
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("garbled"), "{}", stderr(&output));
-    assert!(!out.exists());
+    refused_without_a_table("garbled", "tests/cases/garbled_netlist.spice", "garbled");
 }
 
 #[test]
@@ -153,22 +154,23 @@ fn missing_ngspice_fails() {
     assert!(error.contains("cannot start no-such-ngspice"), "{error}");
 }
 
-#[test]
-fn deck_command_refuses_a_failed_measure() {
-    let run = folder("deck_command");
+fn deck_refused(name: &str, text: &str, expected: &str) {
+    let run = folder(name);
     let deck = run.join("deck_in.sp");
-    std::fs::write(&deck, "one resistor\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n.meas tran never trig v(a) val=5 rise=1 targ v(a) val=0.5 fall=1\n.end\n").unwrap();
+    std::fs::write(&deck, text).unwrap();
     let output = Command::new(BINARY).args(["deck", "designs/ihp_sg13g2.toml"]).arg(&deck).arg(run.join("run")).output().unwrap();
     assert!(!output.status.success());
-    assert!(stderr(&output).contains("measures failed: never"), "{}", stderr(&output));
+    assert!(stderr(&output).contains(expected), "{}", stderr(&output));
+}
+
+#[test]
+fn deck_command_refuses_a_failed_measure() {
+    let text = "one resistor\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n.meas tran never trig v(a) val=5 rise=1 targ v(a) val=0.5 fall=1\n.end\n";
+    deck_refused("deck_command", text, "measures failed: never");
 }
 
 #[test]
 fn deck_command_refuses_a_garbled_value() {
-    let run = folder("deck_garbled");
-    let deck = run.join("deck_in.sp");
-    std::fs::write(&deck, "one resistor\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho broken = 1.2.3\n.endc\n.end\n").unwrap();
-    let output = Command::new(BINARY).args(["deck", "designs/ihp_sg13g2.toml"]).arg(&deck).arg(run.join("run")).output().unwrap();
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("no number for broken"), "{}", stderr(&output));
+    let text = "one resistor\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho broken = 1.2.3\n.endc\n.end\n";
+    deck_refused("deck_garbled", text, "no number for broken");
 }
