@@ -85,24 +85,26 @@ fn garbled_netlist_fails_without_a_table() {
     refused_without_a_table("garbled", "tests/cases/garbled_netlist.spice", "garbled");
 }
 
+fn refused(netlist: &str, vctrl: f64, settle: Settle, name: &str, expected: &str) {
+    let error = message(run(netlist, vctrl, settle, name).unwrap_err());
+    assert!(error.contains(expected), "{error}");
+}
+
 #[test]
 fn inverting_cell_fails() {
-    let error = message(run("tests/cases/inverting_delay_cell.spice", 0.6, SETTLE, "inverting").unwrap_err());
-    assert!(error.contains("does not follow"), "{error}");
+    refused("tests/cases/inverting_delay_cell.spice", 0.6, SETTLE, "inverting", "does not follow");
 }
 
 #[test]
 fn cell_that_never_settles_fails() {
-    let error = message(run("tests/cases/stuck_delay_cell.spice", 0.6, SETTLE, "stuck").unwrap_err());
-    assert!(error.contains("did not settle within a half period of 256 ns"), "{error}");
+    refused("tests/cases/stuck_delay_cell.spice", 0.6, SETTLE, "stuck", "did not settle within a half period of 256 ns");
 }
 
 // at tt and 0.40 V the first sizes settle with a half period of 16 ns, four doublings of 1 ns
 #[test]
 fn settle_limit_one_doubling_short_fails() {
     let short = Settle { first_half_s: 1e-9, doublings: 3 };
-    let error = message(run("benches/first_sizes.spice", 0.4, short, "short").unwrap_err());
-    assert!(error.contains("did not settle within a half period of 8 ns"), "{error}");
+    refused("benches/first_sizes.spice", 0.4, short, "short", "did not settle within a half period of 8 ns");
     let enough = Settle { first_half_s: 1e-9, doublings: 4 };
     let result = run("benches/first_sizes.spice", 0.4, enough, "enough").unwrap();
     assert_eq!(result.corners[0].points[0].half_s, 16e-9);
@@ -110,8 +112,7 @@ fn settle_limit_one_doubling_short_fails() {
 
 #[test]
 fn netlist_without_delay_cell_fails() {
-    let error = message(run("tests/cases/switch_only.spice", 0.6, SETTLE, "switch_only").unwrap_err());
-    assert!(error.contains("no subcircuit delay_cell"), "{error}");
+    refused("tests/cases/switch_only.spice", 0.6, SETTLE, "switch_only", "no subcircuit delay_cell");
 }
 
 #[test]

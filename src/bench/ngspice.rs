@@ -218,20 +218,21 @@ No. of Data Rows : 4029
         assert!(!output.values.contains_key("total analysis time (seconds)"));
     }
 
+    fn unusable(name: &str, expected: &str) {
+        let output = Output::parse(LOG);
+        assert!(output.get(name).is_none());
+        let error = output.value(name).unwrap_err().to_string();
+        assert!(error.contains(expected), "{error}");
+    }
+
     #[test]
     fn failed_measure_is_an_error() {
-        let output = Output::parse(LOG);
-        assert!(output.get("late").is_none());
-        let error = output.value("late").unwrap_err().to_string();
-        assert!(error.contains("measure late failed"), "{error}");
+        unusable("late", "measure late failed");
     }
 
     #[test]
     fn garbled_number_is_an_error() {
-        let output = Output::parse(LOG);
-        assert!(output.get("broken").is_none());
-        let error = output.value("broken").unwrap_err().to_string();
-        assert!(error.contains("no number for broken"), "{error}");
+        unusable("broken", "no number for broken");
     }
 
     #[test]

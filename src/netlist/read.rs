@@ -144,7 +144,7 @@ fn scale_line(line: &str, factor: f64) -> Result<String> {
     let old_count: u32 = words[count][3..].parse().with_context(|| format!("starving device finger count garbled: {line}"))?;
     let new_width = (old_width * factor * 100.0).round() / 100.0;
     let new_count = fingers(new_width, old_count)?;
-    words[width] = format!("w={}u", trim(new_width));
+    words[width] = format!("w={}u", super::um(new_width));
     words[count] = format!("ng={new_count}");
     Ok(words.join(" "))
 }
@@ -160,11 +160,6 @@ fn fingers(width: f64, keep: u32) -> Result<u32> {
     }
     ensure!(fits(count), "no odd finger count puts {width:.3} um within {FINGER_MIN_UM:.2} to {FINGER_MAX_UM:.2} um per finger");
     Ok(count)
-}
-
-fn trim(value: f64) -> String {
-    let text = format!("{value:.2}");
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 #[cfg(test)]
