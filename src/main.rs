@@ -67,8 +67,8 @@ fn write_cells(path: &Path, out: &Path) -> Result<()> {
         std::fs::create_dir_all(out.join(folder)).with_context(|| format!("cannot make {}", out.join(folder).display()))?;
     }
     let mut drawn = Vec::new();
-    for (circuit, slices) in &built {
-        let layout = layout::cell::draw(&kit, circuit, slices, Some(frame))?;
+    for (circuit, floorplan) in &built {
+        let layout = layout::cell::draw(&kit, circuit, floorplan, Some(frame))?;
         std::fs::write(file(out, "spice", &circuit.name, "spice"), circuit.to_spice(&kit)?)?;
         write_views(&kit, &layout, out)?;
         drawn.push(layout);
@@ -89,7 +89,8 @@ fn kit_of(description: &Path) -> Result<Kit> {
 }
 
 fn characterize(description: &Path, args: &[&str]) -> Result<()> {
-    let kit = kit_of(description)?;
+    let description = Description::from_file(description)?;
+    let kit = Kit::by_name(&description.kit)?;
     let mut netlists = Vec::new();
     let mut corners = Vec::new();
     let mut vctrl = Vec::new();
@@ -128,7 +129,7 @@ fn characterize(description: &Path, args: &[&str]) -> Result<()> {
     }
     let run_dir = std::path::absolute(&run_dir)?;
     if let Some(factor) = factor {
-        netlists = delay::scaled_netlists(&netlists, factor, &run_dir.join("netlists"))?;
+        netlists = delay::scaled_netlists(&netlists, factor, &description.row, &run_dir.join("netlists"))?;
     }
     let ngspice = Ngspice::for_kit(&kit)?;
     let sweep = Sweep { corners, vctrl, stages, jobs, settle: SETTLE };

@@ -3,15 +3,47 @@ use std::path::Path;
 use spectral_taps::cells;
 use spectral_taps::design::Description;
 use spectral_taps::kit::Kit;
-use spectral_taps::layout::cell::{draw, finger, Slice};
+use spectral_taps::layout::cell::{common_frame, draw, finger, Floorplan, Frame, Slice};
+use spectral_taps::layout::{compose, Layout, Rect};
 use spectral_taps::netlist::Kind;
 
 fn description() -> Description {
     Description::from_file(Path::new("designs/ihp_sg13g2.toml")).unwrap()
 }
 
+fn kit() -> Kit {
+    Kit::by_name("ihp-sg13g2").unwrap()
+}
+
 fn message(error: anyhow::Error) -> String {
     format!("{error:#}")
+}
+
+fn landed_with(from: &str, to: &str) -> Description {
+    let text = std::fs::read_to_string("designs/ihp_sg13g2.toml").unwrap();
+    assert!(text.contains(from), "the description has no {from}");
+    Description::parse(&text.replace(from, to)).unwrap()
+}
+
+/// Both cells in their common frame, and line_pair.
+fn drawn(description: &Description) -> (Vec<Layout>, Layout) {
+    let kit = kit();
+    let built: Vec<_> = cells::NAMES.iter().map(|name| cells::build(description, name).unwrap()).collect();
+    let frame = common_frame(&kit, &built).unwrap();
+    let layouts: Vec<Layout> = built.iter().map(|(circuit, floorplan)| draw(&kit, circuit, floorplan, Some(frame)).unwrap()).collect();
+    let children: Vec<_> = built.iter().map(|(circuit, _)| circuit).zip(&layouts).collect();
+    let pair = compose::row(&kit, &cells::line_pair(), &children).unwrap();
+    (layouts, pair)
+}
+
+fn trunk<'a>(layout: &'a Layout, net: &str) -> &'a Rect {
+    let found: Vec<&Rect> = layout.trunks.iter().filter(|(name, _)| name == net).map(|(_, rect)| rect).collect();
+    assert_eq!(found.len(), 1, "{}: trunks of {net}", layout.name);
+    found[0]
+}
+
+fn overlap(a: (i64, i64), b: (i64, i64)) -> bool {
+    a.0 < b.1 && b.0 < a.1
 }
 
 #[test]
@@ -40,11 +72,74 @@ fn description_for_nokit_is_refused() {
 }
 
 #[test]
+fn description_with_finger_counts_is_refused() {
+    let error = message(Description::from_file(Path::new("tests/cases/description_fingers.toml")).unwrap_err());
+    assert!(error.contains("unknown field `fingers`"), "{error}");
+}
+
+#[test]
+fn line_pair_has_thirty_fingers() {
+    let description = description();
+    let mut total = 0;
+    for (name, expected) in [("rotation_switch", 12), ("delay_cell", 18)] {
+        let (circuit, _) = cells::build(&description, name).unwrap();
+        let count: u32 = circuit.devices.iter().map(|device| device.fingers).sum();
+        assert_eq!(count, expected, "{name}");
+        total += count;
+    }
+    assert_eq!(total, 30);
+    let (cell, _) = cells::build(&description, "delay_cell").unwrap();
+    for (device, fingers) in [
+        ("mp1", 2),
+        ("mn1", 2),
+        ("mp2", 2),
+        ("mn2", 2),
+        ("mp_bias1", 2),
+        ("mp_bias2", 3),
+        ("mn_bias1", 1),
+        ("mn_bias2", 2),
+        ("mn_decap", 1),
+        ("mp_decap", 1),
+    ] {
+        assert_eq!(cell.device(device).unwrap().fingers, fingers, "{device}");
+    }
+}
+
+#[test]
+fn finger_counts_follow_the_role() {
+    // mn2 drives out from a shared drain; mn_bias1 takes the fewest fingers
+    let (cell, _) = cells::build(&landed_with("mn2 = { w = 5.6,", "mn2 = { w = 19.2,"), "delay_cell").unwrap();
+    assert_eq!(cell.device("mn2").unwrap().fingers, 2);
+    let (cell, _) = cells::build(&landed_with("mn2 = { w = 5.6,", "mn2 = { w = 19.21,"), "delay_cell").unwrap();
+    assert_eq!(cell.device("mn2").unwrap().fingers, 4);
+    let (cell, _) = cells::build(&landed_with("mn_bias1 = { w = 9.52,", "mn_bias1 = { w = 9.6,"), "delay_cell").unwrap();
+    assert_eq!(cell.device("mn_bias1").unwrap().fingers, 1);
+    let (cell, _) = cells::build(&landed_with("mn_bias1 = { w = 9.52,", "mn_bias1 = { w = 9.61,"), "delay_cell").unwrap();
+    assert_eq!(cell.device("mn_bias1").unwrap().fingers, 2);
+}
+
+#[test]
+fn finger_off_the_grid_is_refused() {
+    // 30.61 um in three fingers is 10.2033 um each
+    let description = landed_with("mp_bias2 = { w = 30.6,", "mp_bias2 = { w = 30.61,");
+    let (circuit, floorplan) = cells::build(&description, "delay_cell").unwrap();
+    let error = message(draw(&kit(), &circuit, &floorplan, None).unwrap_err());
+    assert!(error.contains("off the 5 nm grid"), "{error}");
+    let error = message(circuit.to_spice(&kit()).unwrap_err());
+    assert!(error.contains("off the 5 nm grid"), "{error}");
+
+    let description = landed_with("nmos_finger_um = 9.6", "nmos_finger_um = 9.602");
+    let (circuit, floorplan) = cells::build(&description, "delay_cell").unwrap();
+    let error = message(draw(&kit(), &circuit, &floorplan, None).unwrap_err());
+    assert!(error.contains("off the 5 nm grid"), "{error}");
+}
+
+#[test]
 fn every_port_has_a_labelled_pin() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
+    let kit = kit();
     for name in cells::NAMES {
-        let (circuit, slices) = cells::build(&description(), name).unwrap();
-        let layout = draw(&kit, &circuit, &slices, None).unwrap();
+        let (circuit, floorplan) = cells::build(&description(), name).unwrap();
+        let layout = draw(&kit, &circuit, &floorplan, None).unwrap();
         for port in &circuit.ports {
             assert!(layout.pins.iter().any(|pin| &pin.net == port), "{name}: no pin for {port}");
             assert!(layout.labels.iter().any(|label| &label.text == port), "{name}: no label for {port}");
@@ -54,81 +149,194 @@ fn every_port_has_a_labelled_pin() {
 
 #[test]
 fn cells_share_the_frame_they_are_given() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
-    let natural = draw(&kit, &circuit, &slices, None).unwrap();
-    let framed = draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height + 1000, well: None })).unwrap();
+    let kit = kit();
+    let (circuit, floorplan) = cells::build(&description(), "delay_cell").unwrap();
+    let natural = draw(&kit, &circuit, &floorplan, None).unwrap();
+    let framed = draw(&kit, &circuit, &floorplan, Some(Frame { height: natural.height + 1000, well: None })).unwrap();
     assert_eq!(framed.height, natural.height + 1000);
-    let error = message(draw(&kit, &circuit, &slices, Some(spectral_taps::layout::cell::Frame { height: natural.height - 5, well: None })).unwrap_err());
+    let error = message(draw(&kit, &circuit, &floorplan, Some(Frame { height: natural.height - 5, well: None })).unwrap_err());
     assert!(error.contains("needs a height"), "{error}");
 }
 
 #[test]
 fn crossing_trunks_are_refused() {
-    // both gate pairs of the switch in shared columns: selt must lie above selb and below it
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let (circuit, _) = cells::build(&description(), "rotation_switch").unwrap();
+    // both gate pairs of the switch tapped in shared columns: selt must lie above selb and below it
+    let kit = kit();
+    let (circuit, floorplan) = cells::build(&description(), "rotation_switch").unwrap();
     let row = |name: &str| -> Vec<_> {
         let count = circuit.device(name).unwrap().fingers;
         (0..count).map(|index| finger(name, index % 2 == 1)).collect()
     };
-    let slices = vec![
-        Slice { pmos: row("mp_inv"), nmos: row("mn_inv") },
-        Slice { pmos: row("mp_buf"), nmos: row("mn_buf") },
-        Slice { pmos: row("mp_prev"), nmos: row("mn_prev") },
-        Slice { pmos: row("mp_ref"), nmos: row("mn_ref") },
-    ];
-    let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
+    let slice = |pmos: &str, nmos: &str| Slice { pmos: row(pmos), nmos: row(nmos), ..Default::default() };
+    let shared = Floorplan {
+        slices: vec![slice("mp_inv", "mn_inv"), slice("mp_buf", "mn_buf"), slice("mp_prev", "mn_prev"), slice("mp_ref", "mn_ref")],
+        shields: Vec::new(),
+        raised: Vec::new(),
+        ..floorplan
+    };
+    let error = message(draw(&kit, &circuit, &shared, None).unwrap_err());
     assert!(error.contains("crossing trunks"), "{error}");
 }
 
 #[test]
 fn unplaced_finger_is_refused() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let (circuit, mut slices) = cells::build(&description(), "delay_cell").unwrap();
-    slices.pop();
-    let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
+    let kit = kit();
+    let (circuit, mut floorplan) = cells::build(&description(), "delay_cell").unwrap();
+    floorplan.slices.pop();
+    let error = message(draw(&kit, &circuit, &floorplan, None).unwrap_err());
     assert!(error.contains("fingers but 0 are placed"), "{error}");
 }
 
 #[test]
 fn device_in_wrong_strip_is_refused() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let (circuit, mut slices) = cells::build(&description(), "rotation_switch").unwrap();
-    let first = &mut slices[0];
+    let kit = kit();
+    let (circuit, mut floorplan) = cells::build(&description(), "rotation_switch").unwrap();
+    let first = &mut floorplan.slices[0];
     std::mem::swap(&mut first.pmos, &mut first.nmos);
     assert_eq!(circuit.device("mp_inv").unwrap().kind, Kind::Pmos);
-    let error = message(draw(&kit, &circuit, &slices, None).unwrap_err());
+    let error = message(draw(&kit, &circuit, &floorplan, None).unwrap_err());
     assert!(error.contains("wrong strip"), "{error}");
 }
 
 #[test]
+fn shield_by_a_signal_is_refused() {
+    let kit = kit();
+    let (circuit, mut floorplan) = cells::build(&description(), "delay_cell").unwrap();
+    floorplan.shields[0].supply = "n1".into();
+    let error = message(draw(&kit, &circuit, &floorplan, None).unwrap_err());
+    assert!(error.contains("not a supply"), "{error}");
+}
+
+#[test]
 fn well_edge_outside_its_range_is_refused() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let (circuit, slices) = cells::build(&description(), "delay_cell").unwrap();
-    let natural = draw(&kit, &circuit, &slices, None).unwrap();
+    let kit = kit();
+    let (circuit, floorplan) = cells::build(&description(), "delay_cell").unwrap();
+    let natural = draw(&kit, &circuit, &floorplan, None).unwrap();
     let (lowest, highest) = natural.well_range;
     assert!(lowest < highest);
     for well in [lowest, highest] {
-        let frame = spectral_taps::layout::cell::Frame { height: natural.height, well: Some(well) };
-        assert!(draw(&kit, &circuit, &slices, Some(frame)).is_ok());
+        let frame = Frame { height: natural.height, well: Some(well) };
+        assert!(draw(&kit, &circuit, &floorplan, Some(frame)).is_ok());
     }
     for well in [lowest - 5, highest + 5] {
-        let frame = spectral_taps::layout::cell::Frame { height: natural.height, well: Some(well) };
-        let error = message(draw(&kit, &circuit, &slices, Some(frame)).unwrap_err());
+        let frame = Frame { height: natural.height, well: Some(well) };
+        let error = message(draw(&kit, &circuit, &floorplan, Some(frame)).unwrap_err());
         assert!(error.contains("well edge"), "{error}");
+    }
+}
+
+/// The trunks on the tracks next to a net's trunk, below and above it.
+fn neighbours<'a>(layout: &'a Layout, net: &str) -> [Vec<&'a (String, Rect)>; 2] {
+    let own = trunk(layout, net);
+    let beside: Vec<&(String, Rect)> =
+        layout.trunks.iter().filter(|(_, rect)| rect.y0 != own.y0 && overlap((rect.x0, rect.x1), (own.x0, own.x1))).collect();
+    let below = beside.iter().filter(|(_, rect)| rect.y0 < own.y0).map(|(_, rect)| rect.y0).max();
+    let above = beside.iter().filter(|(_, rect)| rect.y0 > own.y0).map(|(_, rect)| rect.y0).min();
+    [below, above].map(|y| beside.iter().filter(|(_, rect)| Some(rect.y0) == y).copied().collect())
+}
+
+/// Whether a trunk carries a via whose Metal1 stub runs down or up to a rail.
+fn tied_to_rail(layout: &Layout, rect: &Rect) -> bool {
+    layout.rects.iter().filter(|via| via.layer == "via1" && via.x0 >= rect.x0 && via.x1 <= rect.x1 && via.y0 >= rect.y0 && via.y1 <= rect.y1).any(|via| {
+        layout.rects.iter().any(|stub| {
+            stub.layer == "metal1" && stub.x0 <= via.x0 && stub.x1 >= via.x1 && (stub.y0 < 520 || stub.y1 > layout.height - 520) && stub.y0 <= via.y0 && stub.y1 >= via.y1
+        })
+    })
+}
+
+#[test]
+fn bias_lines_run_between_supply_trunks() {
+    let (layouts, _) = drawn(&description());
+    let cell = &layouts[1];
+    for (net, supply) in [("vbn", "vss"), ("vbp", "vdd")] {
+        let own = trunk(cell, net);
+        for side in neighbours(cell, net) {
+            assert_eq!(side.len(), 1, "{net}: {side:?}");
+            let (name, rect) = side[0];
+            assert_eq!(name, supply, "{net} has {name} beside it");
+            assert!(rect.x0 <= own.x0 && rect.x1 >= own.x1, "{net}: the {supply} trunk does not cover it");
+            assert!(tied_to_rail(cell, rect), "{net}: the {supply} trunk is not tied to its rail");
+        }
+    }
+}
+
+#[test]
+fn switch_inputs_run_between_vss_trunks() {
+    let (layouts, _) = drawn(&description());
+    let switch = &layouts[0];
+    for net in ["prev", "ref"] {
+        for side in neighbours(switch, net) {
+            assert!(!side.is_empty() && side.iter().all(|(name, _)| name == "vss"), "{net}: {side:?}");
+            assert!(side.iter().all(|(_, rect)| tied_to_rail(switch, rect)), "{net}: a shield is not tied");
+        }
+    }
+}
+
+#[test]
+fn ref_and_prev_gates_are_mirror_images_about_the_output() {
+    let (layouts, _) = drawn(&description());
+    let switch = &layouts[0];
+    let out = trunk(switch, "out");
+    let axis = (out.x0 + out.x1) / 2;
+    let (prev, reference) = (trunk(switch, "prev"), trunk(switch, "ref"));
+    assert_eq!(prev.y0, reference.y0);
+    assert_eq!((axis - prev.x1, axis - prev.x0), (reference.x0 - axis, reference.x1 - axis));
+    // every active, contact and gate finger of the two gate pairs, against its mirror image
+    let strips: Vec<&Rect> = switch.rects.iter().filter(|rect| rect.layer == "activ" && rect.x1 - rect.x0 < switch.width / 2).collect();
+    let inside = |rect: &Rect| strips.iter().any(|strip| overlap((rect.x0, rect.x1), (strip.x0, strip.x1)) && overlap((rect.y0, rect.y1), (strip.y0, strip.y1)));
+    let shapes: Vec<&Rect> = switch
+        .rects
+        .iter()
+        .filter(|rect| ["activ", "cont", "gatpoly"].contains(&rect.layer) && inside(rect) && rect.x1 > prev.x0)
+        .collect();
+    assert!(shapes.len() > 20);
+    for rect in &shapes {
+        let mirrored = Rect { x0: 2 * axis - rect.x1, x1: 2 * axis - rect.x0, ..(*rect).clone() };
+        assert!(shapes.iter().any(|other| **other == mirrored), "{rect:?} has no mirror image");
+    }
+}
+
+#[test]
+fn starving_strips_end_in_dummy_poly() {
+    let (layouts, _) = drawn(&description());
+    for (layout, expected) in layouts.iter().zip([0, 8]) {
+        let actives: Vec<&Rect> = layout.rects.iter().filter(|rect| rect.layer == "activ").collect();
+        let polys: Vec<&Rect> = layout.rects.iter().filter(|rect| rect.layer == "gatpoly").collect();
+        let touches = |a: &Rect, b: &Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+        let dummies: Vec<&&Rect> = polys.iter().filter(|poly| !polys.iter().any(|other| other != *poly && touches(poly, other))).collect();
+        assert_eq!(dummies.len(), expected, "{}", layout.name);
+        for dummy in dummies {
+            assert!(!actives.iter().any(|active| touches(dummy, active)), "{dummy:?} crosses active");
+            let beside = actives.iter().any(|active| {
+                overlap((dummy.y0, dummy.y1), (active.y0, active.y1)) && (active.x0 - dummy.x1 == 70 || dummy.x0 - active.x1 == 70)
+            });
+            assert!(beside, "{dummy:?} stands beside no strip");
+        }
+    }
+}
+
+#[test]
+fn no_link_runs_along_the_bias_lines() {
+    let (_, pair) = drawn(&description());
+    let bias = [trunk(&pair, "vbn"), trunk(&pair, "vbp")];
+    let links: Vec<&Rect> = pair.rects.iter().filter(|rect| rect.layer == "metal3").collect();
+    assert!(!links.is_empty());
+    for link in links.iter().filter(|link| link.width() > link.height()) {
+        for rect in bias {
+            assert!(!overlap((link.x0, link.x1), (rect.x0, rect.x1)), "{link:?} runs along {rect:?}");
+        }
     }
 }
 
 #[test]
 fn line_pair_joins_switch_and_cell() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let frame = |height| Some(spectral_taps::layout::cell::Frame { height, well: None });
+    let kit = kit();
+    let frame = |height| Some(Frame { height, well: None });
     let built: Vec<_> = cells::NAMES.iter().map(|name| cells::build(&description(), name).unwrap()).collect();
-    let drawn: Vec<_> = built.iter().map(|(circuit, slices)| draw(&kit, circuit, slices, frame(12000)).unwrap()).collect();
+    let drawn: Vec<_> = built.iter().map(|(circuit, floorplan)| draw(&kit, circuit, floorplan, frame(30000)).unwrap()).collect();
     let children: Vec<_> = built.iter().map(|(circuit, _)| circuit).zip(&drawn).collect();
     let composite = cells::line_pair();
-    let pair = spectral_taps::layout::compose::row(&kit, &composite, &children).unwrap();
+    let pair = compose::row(&kit, &composite, &children).unwrap();
     assert_eq!(pair.width, drawn[0].width + drawn[1].width);
     for port in &composite.ports {
         assert!(pair.pins.iter().any(|pin| &pin.net == port), "no pin for {port}");
@@ -137,19 +345,19 @@ fn line_pair_joins_switch_and_cell() {
     let tap = pair.pins.iter().find(|pin| pin.net == "tap").unwrap();
     assert!(tap.rect.x0 > drawn[0].width, "tap must be the cell's output pin");
 
-    let taller = draw(&kit, &built[1].0, &built[1].1, frame(12005)).unwrap();
+    let taller = draw(&kit, &built[1].0, &built[1].1, frame(30005)).unwrap();
     let children = vec![(&built[0].0, &drawn[0]), (&built[1].0, &taller)];
-    let error = message(spectral_taps::layout::compose::row(&kit, &composite, &children).unwrap_err());
+    let error = message(compose::row(&kit, &composite, &children).unwrap_err());
     assert!(error.contains("differ in height"), "{error}");
-    let error = message(spectral_taps::layout::compose::row(&kit, &composite, &children[..1]).unwrap_err());
+    let error = message(compose::row(&kit, &composite, &children[..1]).unwrap_err());
     assert!(error.contains("no layout of delay_cell"), "{error}");
 }
 
 #[test]
 fn rebuilt_gds_is_the_same_file() {
-    let kit = Kit::by_name("ihp-sg13g2").unwrap();
-    let (circuit, slices) = cells::build(&description(), "rotation_switch").unwrap();
-    let layout = draw(&kit, &circuit, &slices, None).unwrap();
+    let kit = kit();
+    let (circuit, floorplan) = cells::build(&description(), "rotation_switch").unwrap();
+    let layout = draw(&kit, &circuit, &floorplan, None).unwrap();
     let folder = Path::new("build/tests");
     std::fs::create_dir_all(folder).unwrap();
     let (first, second) = (folder.join("first.gds"), folder.join("second.gds"));

@@ -25,10 +25,14 @@ fn run(netlist: &str, vctrl: f64, settle: Settle, name: &str) -> anyhow::Result<
 }
 
 fn command(name: &str, netlist: &str, extra: &[&str]) -> (std::process::Output, PathBuf) {
+    command_on("designs/ihp_sg13g2.toml", name, netlist, extra)
+}
+
+fn command_on(description: &str, name: &str, netlist: &str, extra: &[&str]) -> (std::process::Output, PathBuf) {
     let run = folder(name);
     let out = run.join("table.txt");
     let output = Command::new(BINARY)
-        .args(["characterize", "designs/ihp_sg13g2.toml", netlist, "--corner", "tt", "--vctrl", "0.6"])
+        .args(["characterize", description, netlist, "--corner", "tt", "--vctrl", "0.6"])
         .args(extra)
         .arg("--out")
         .arg(&out)
@@ -59,13 +63,23 @@ fn first_sizes_give_the_recorded_delay() {
     assert_eq!(point.half_s, 1e-9);
 }
 
-// factor 1.1 gave 229.2 / 235.8 ps from the earlier scaling script (First sizes, Starving width and the tt delay)
+// factor 1.1 gave 229.2 / 235.8 ps from the earlier scaling script (First sizes, Starving width and the
+// tt delay), which split fingers wider than 2 um
 #[test]
 fn scaled_starving_devices_give_the_recorded_delay() {
-    let (output, out) = command("scaled", "benches/first_sizes.spice", &["--starving-scale", "1.1"]);
+    let (output, out) = command_on("tests/cases/description_two_um_row.toml", "scaled", "benches/first_sizes.spice", &["--starving-scale", "1.1"]);
     assert!(output.status.success(), "{}", stderr(&output));
     let table = std::fs::read_to_string(out).unwrap();
     assert!(table.contains("   0.600    229.2    235.8"), "{table}");
+}
+
+#[test]
+fn scaled_fingers_reach_the_row_of_the_description() {
+    let (output, out) = command("scaled_row", "benches/first_sizes.spice", &["--starving-scale", "1.1"]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let copy = std::fs::read_to_string(out.with_file_name("runs/netlists/first_sizes.spice")).unwrap();
+    assert!(copy.contains("Xmp_bias1 x1p vbp vdd vdd sg13_lv_pmos w=14.85u l=0.13u ng=7"), "{copy}");
+    assert!(copy.contains("Xmn_bias2 x2n vbn vss vss sg13_lv_nmos w=18.81u l=0.13u ng=9"), "{copy}");
 }
 
 fn refused_without_a_table(name: &str, netlist: &str, expected: &str) {

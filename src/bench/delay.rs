@@ -6,6 +6,7 @@ use std::sync::Mutex;
 use anyhow::{bail, ensure, Context, Result};
 
 use crate::bench::ngspice::{Ngspice, Output};
+use crate::design::Row;
 use crate::kit::{Corner, Kit};
 use crate::netlist::read::{scale_starving, Subcircuit, Subcircuits};
 
@@ -299,7 +300,7 @@ pub fn characterize(kit: &Kit, ngspice: &Ngspice, netlists: &[PathBuf], sweep: &
 
 /// Copies of the netlists with the starving devices of delay_cell scaled by one factor, written into
 /// the folder; a netlist without delay_cell is used as it is.
-pub fn scaled_netlists(netlists: &[PathBuf], factor: f64, folder: &Path) -> Result<Vec<PathBuf>> {
+pub fn scaled_netlists(netlists: &[PathBuf], factor: f64, row: &Row, folder: &Path) -> Result<Vec<PathBuf>> {
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let mut scaled = Vec::new();
     let mut found = false;
@@ -312,7 +313,7 @@ pub fn scaled_netlists(netlists: &[PathBuf], factor: f64, folder: &Path) -> Resu
         let text = std::fs::read_to_string(path)?;
         let name = path.file_name().context("netlist without a file name")?;
         let copy = folder.join(name);
-        std::fs::write(&copy, scale_starving(&text, factor).with_context(|| path.display().to_string())?)?;
+        std::fs::write(&copy, scale_starving(&text, factor, row).with_context(|| path.display().to_string())?)?;
         scaled.push(copy);
         found = true;
     }

@@ -1,12 +1,12 @@
 use anyhow::{ensure, Result};
 
 use crate::design::Description;
-use crate::layout::cell::{finger, Finger, Slice};
-use crate::netlist::{Circuit, Composite, Instance, Kind, Mos};
+use crate::layout::cell::{finger, Finger, Floorplan, Shield, Side, Slice};
+use crate::netlist::{Circuit, Composite, Instance, Kind, Mos, Role};
 
 pub const NAMES: &[&str] = &["rotation_switch", "delay_cell"];
 
-pub fn build(description: &Description, name: &str) -> Result<(Circuit, Vec<Slice>)> {
+pub fn build(description: &Description, name: &str) -> Result<(Circuit, Floorplan)> {
     match name {
         "rotation_switch" => rotation_switch(description),
         "delay_cell" => delay_cell(description),
@@ -21,28 +21,20 @@ struct Devices<'a> {
 }
 
 impl Devices<'_> {
-    fn add(&mut self, name: &str, kind: Kind, drain: &str, gate: &str, source: &str) -> Result<()> {
+    fn add(&mut self, name: &str, kind: Kind, role: Role, drain: &str, gate: &str, source: &str) -> Result<()> {
         let size = self.description.size(self.cell, name)?;
         self.list.push(Mos {
             name: name.into(),
             kind,
+            role,
             drain: drain.into(),
             gate: gate.into(),
             source: source.into(),
             w_um: size.w,
             l_um: size.l,
-            fingers: size.fingers,
+            fingers: self.description.row.fingers(kind, size.w, role.shared_drain()),
         });
         Ok(())
-    }
-
-    /// Equal finger counts and finger widths, so the devices can share one strip.
-    fn stackable(&self, names: &[&str]) -> bool {
-        let found: Vec<&Mos> = names.iter().filter_map(|name| self.list.iter().find(|device| device.name == *name)).collect();
-        found.len() == names.len()
-            && found.windows(2).all(|pair| {
-                pair[0].fingers == pair[1].fingers && (pair[0].finger_w_um() - pair[1].finger_w_um()).abs() < 1e-6
-            })
     }
 
     fn fingers(&self, name: &str) -> u32 {
@@ -66,6 +58,16 @@ impl Devices<'_> {
         }
         Ok(row)
     }
+
+    /// One PMOS device over one NMOS device.
+    fn slice(&self, pmos: &str, nmos: &str, taps: Side) -> Result<Slice> {
+        Ok(Slice { pmos: self.series(&[pmos])?, nmos: self.series(&[nmos])?, taps, ..Default::default() })
+    }
+
+    fn floorplan(&self, slices: Vec<Slice>, shields: &[(&str, &str)], raised: &[&str]) -> Floorplan {
+        let shields = shields.iter().map(|(net, supply)| Shield { net: net.to_string(), supply: supply.to_string() }).collect();
+        Floorplan { row: self.description.row, slices, shields, raised: raised.iter().map(|net| net.to_string()).collect() }
+    }
 }
 
 fn circuit(name: &str, ports: &[&str], devices: Vec<Mos>) -> Circuit {
@@ -81,53 +83,58 @@ fn circuit(name: &str, ports: &[&str], devices: Vec<Mos>) -> Circuit {
 /// sel high passes ref, sel low passes prev. Both gate polarities come from equal inverters,
 /// because a gate pair held from outside and one held by an inverter passed edges 3 ps apart, an
 /// error that stays at position 0 in every state.
-fn rotation_switch(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
+fn rotation_switch(description: &Description) -> Result<(Circuit, Floorplan)> {
     let mut devices = Devices { description, cell: "rotation_switch", list: Vec::new() };
-    devices.add("mp_inv", Kind::Pmos, "selb", "sel", "vdd")?;
-    devices.add("mn_inv", Kind::Nmos, "selb", "sel", "vss")?;
-    devices.add("mp_buf", Kind::Pmos, "selt", "selb", "vdd")?;
-    devices.add("mn_buf", Kind::Nmos, "selt", "selb", "vss")?;
-    devices.add("mp_prev", Kind::Pmos, "out", "selt", "prev")?;
-    devices.add("mn_prev", Kind::Nmos, "out", "selb", "prev")?;
-    devices.add("mp_ref", Kind::Pmos, "out", "selb", "ref")?;
-    devices.add("mn_ref", Kind::Nmos, "out", "selt", "ref")?;
+    devices.add("mp_inv", Kind::Pmos, Role::Select, "selb", "sel", "vdd")?;
+    devices.add("mn_inv", Kind::Nmos, Role::Select, "selb", "sel", "vss")?;
+    devices.add("mp_buf", Kind::Pmos, Role::Select, "selt", "selb", "vdd")?;
+    devices.add("mn_buf", Kind::Nmos, Role::Select, "selt", "selb", "vss")?;
+    devices.add("mp_prev", Kind::Pmos, Role::Switching, "out", "selt", "prev")?;
+    devices.add("mn_prev", Kind::Nmos, Role::Switching, "out", "selb", "prev")?;
+    devices.add("mp_ref", Kind::Pmos, Role::Switching, "out", "selb", "ref")?;
+    devices.add("mn_ref", Kind::Nmos, Role::Switching, "out", "selt", "ref")?;
 
-    // the ref gate pair sits in slices of its own: sharing columns with the prev pair would ask
-    // selt and selb to pass each other in the channel
+    // the ref gates are the prev gates mirrored about the output, so both paths carry the same
+    // parasitics. Their PMOS and NMOS bars take selt and selb in opposite order, so each bar is
+    // tapped in a column of its own or the two gate trunks would have to cross.
+    let mut prev = devices.slice("mp_prev", "mn_prev", Side::Left)?;
+    let mut reference = devices.slice("mp_ref", "mn_ref", Side::Right)?;
+    prev.split_taps = true;
+    reference.split_taps = true;
     let slices = vec![
-        Slice { pmos: devices.series(&["mp_inv"])?, nmos: devices.series(&["mn_inv"])? },
-        Slice { pmos: devices.series(&["mp_buf"])?, nmos: devices.series(&["mn_buf"])? },
-        Slice { pmos: devices.series(&["mp_prev"])?, nmos: devices.series(&["mn_prev"])? },
-        Slice { pmos: devices.series(&["mp_ref"])?, nmos: Vec::new() },
-        Slice { pmos: Vec::new(), nmos: devices.series(&["mn_ref"])? },
+        devices.slice("mp_inv", "mn_inv", Side::Right)?,
+        devices.slice("mp_buf", "mn_buf", Side::Right)?,
+        prev,
+        reference,
     ];
-    Ok((circuit("rotation_switch", &["prev", "ref", "sel", "out", "vdd", "vss"], devices.list), slices))
+    // prev and ref run between vss trunks, and out lies on the highest trunk so that its PMOS
+    // stubs leave the ref and prev stubs soon
+    let floorplan = devices.floorplan(slices, &[("prev", "vss"), ("ref", "vss")], &["out"]);
+    Ok((circuit("rotation_switch", &["prev", "ref", "sel", "out", "vdd", "vss"], devices.list), floorplan))
 }
 
 /// Two current-starved inverters. The cell does not invert, and every edge passes one
 /// NMOS-starved and one PMOS-starved transition.
-fn delay_cell(description: &Description) -> Result<(Circuit, Vec<Slice>)> {
+fn delay_cell(description: &Description) -> Result<(Circuit, Floorplan)> {
     let mut devices = Devices { description, cell: "delay_cell", list: Vec::new() };
     let mut slices = Vec::new();
     for (stage, input, output) in [(1, "in", "n1"), (2, "n1", "out")] {
         let (upper, lower) = (format!("x{stage}p"), format!("x{stage}n"));
         let names = [format!("mp_bias{stage}"), format!("mp{stage}"), format!("mn{stage}"), format!("mn_bias{stage}")];
-        devices.add(&names[0], Kind::Pmos, &upper, "vbp", "vdd")?;
-        devices.add(&names[1], Kind::Pmos, output, input, &upper)?;
-        devices.add(&names[2], Kind::Nmos, output, input, &lower)?;
-        devices.add(&names[3], Kind::Nmos, &lower, "vbn", "vss")?;
-        let pmos = [names[0].as_str(), names[1].as_str()];
-        let nmos = [names[3].as_str(), names[2].as_str()];
-        if devices.stackable(&pmos) && devices.stackable(&nmos) {
-            slices.push(Slice { pmos: devices.series(&pmos)?, nmos: devices.series(&nmos)? });
-        } else {
-            // starving devices of another finger width get a slice of their own, and the tail
-            // nodes are wired through the channel
-            slices.push(Slice { pmos: devices.series(&pmos[..1])?, nmos: devices.series(&nmos[..1])? });
-            slices.push(Slice { pmos: devices.series(&pmos[1..])?, nmos: devices.series(&nmos[1..])? });
-        }
+        devices.add(&names[0], Kind::Pmos, Role::Starving, &upper, "vbp", "vdd")?;
+        devices.add(&names[1], Kind::Pmos, Role::Switching, output, input, &upper)?;
+        devices.add(&names[2], Kind::Nmos, Role::Switching, output, input, &lower)?;
+        devices.add(&names[3], Kind::Nmos, Role::Starving, &lower, "vbn", "vss")?;
+        // the inverter's gates are tapped on its input side, which keeps n1 short; the tail
+        // nodes run through the channel to the starving devices beside it
+        slices.push(devices.slice(&names[1], &names[2], Side::Left)?);
+        slices.push(devices.slice(&names[0], &names[3], Side::Right)?);
     }
-    Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), slices))
+    devices.add("mp_decap", Kind::Pmos, Role::Decoupling, "vdd", "vbp", "vdd")?;
+    devices.add("mn_decap", Kind::Nmos, Role::Decoupling, "vss", "vbn", "vss")?;
+    slices.push(devices.slice("mp_decap", "mn_decap", Side::Right)?);
+    let floorplan = devices.floorplan(slices, &[("vbn", "vss"), ("vbp", "vdd")], &[]);
+    Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), floorplan))
 }
 
 /// One position of the line: the switch feeds the cell through net mid.

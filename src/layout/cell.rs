@@ -3,8 +3,9 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{bail, ensure, Context, Result};
 
 use super::{Label, Layout, Pin, Rect, Supply};
+use crate::design::{nm, Row};
 use crate::kit::Kit;
-use crate::netlist::{Circuit, Kind};
+use crate::netlist::{Circuit, Kind, Role};
 
 /// One finger of a device in a diffusion strip. A flipped finger has its drain on the left.
 #[derive(Debug, Clone)]
@@ -17,11 +18,40 @@ pub fn finger(device: &str, flip: bool) -> Finger {
     Finger { device: device.to_string(), flip }
 }
 
+/// The side of a slice on which its gate bars are tapped.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    #[default]
+    Right,
+}
+
 /// A column of the cell: a PMOS strip over an NMOS strip, gates aligned.
 #[derive(Debug, Clone, Default)]
 pub struct Slice {
     pub pmos: Vec<Finger>,
     pub nmos: Vec<Finger>,
+    pub taps: Side,
+    /// the PMOS bar and the NMOS bar tapped in columns of their own, PMOS nearer the strips, so
+    /// that their trunks may lie in either order
+    pub split_taps: bool,
+}
+
+/// A net whose trunk runs between trunks of a supply, on both sides and over its whole length.
+#[derive(Debug, Clone)]
+pub struct Shield {
+    pub net: String,
+    pub supply: String,
+}
+
+/// The slices of a cell from left to right, the row that they stand in and the shielded nets.
+#[derive(Debug, Clone)]
+pub struct Floorplan {
+    pub row: Row,
+    pub slices: Vec<Slice>,
+    pub shields: Vec<Shield>,
+    /// nets whose trunks lie above every other trunk between the bands, nearest the PMOS strips
+    pub raised: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -37,6 +67,8 @@ struct Strip {
     /// the gate net when every gate of the strip is one net, joined by a poly bar on the
     /// channel side and tapped once beyond the strip
     bar: Option<String>,
+    /// width of the floating poly lines that end a strip of starving devices
+    dummy: Option<i64>,
 }
 
 impl Strip {
@@ -71,6 +103,8 @@ struct Rules {
     tap_cont_pitch: i64,
     bar: i64,
     gate_space: i64,
+    edge: i64,
+    trunk_limit: i64,
 }
 
 impl Rules {
@@ -121,6 +155,9 @@ impl Rules {
             tap_cont_pitch: 500,
             bar: snap(kit.rule("Gat.a").max(200)),
             gate_space: kit.rule("Gat.b"),
+            edge: kit.rule("NW.c") + grid,
+            // trunks of abutting cells meet end to end
+            trunk_limit: snap(m1_space.max(kit.rule("M2.b")) / 2 + grid),
         }
     }
 
@@ -139,14 +176,14 @@ pub struct Frame {
 
 /// The frame that cells abutting in one row share: the tallest cell's height, and a well edge
 /// that every cell can take.
-pub fn common_frame(kit: &Kit, cells: &[(Circuit, Vec<Slice>)]) -> Result<Frame> {
+pub fn common_frame(kit: &Kit, cells: &[(Circuit, Floorplan)]) -> Result<Frame> {
     let mut height = 0;
-    for (circuit, slices) in cells {
-        height = height.max(draw(kit, circuit, slices, None)?.height);
+    for (circuit, floorplan) in cells {
+        height = height.max(draw(kit, circuit, floorplan, None)?.height);
     }
     let mut ranges = Vec::new();
-    for (circuit, slices) in cells {
-        ranges.push(draw(kit, circuit, slices, Some(Frame { height, well: None }))?.well_range);
+    for (circuit, floorplan) in cells {
+        ranges.push(draw(kit, circuit, floorplan, Some(Frame { height, well: None }))?.well_range);
     }
     Ok(Frame { height, well: Some(shared_well(&ranges)?) })
 }
@@ -165,54 +202,78 @@ struct Entry {
     top: bool,
 }
 
-/// Draws a cell from its circuit and its floorplan of slices. With a frame the cell takes that
-/// height, otherwise the least height that its strips and trunks need.
-pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>) -> Result<Layout> {
+/// The outer end of a slice, which the slices after it keep clear of.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Item {
+    Active(Kind),
+    /// a dummy poly line of the given half width
+    Dummy(Kind, i64),
+    Tap,
+}
+
+/// Horizontal positions of every slice's columns and of its PMOS and NMOS bar taps.
+struct Placement {
+    columns: Vec<Vec<i64>>,
+    taps: Vec<(Option<i64>, Option<i64>)>,
+    width: i64,
+}
+
+/// Trunks of one supply with the shielded nets between them, at the bottom of the channel for
+/// vss and at the top for vdd.
+struct Band {
+    supply: String,
+    kind: Kind,
+    /// every shielded net with its track inside the band
+    nets: BTreeMap<String, usize>,
+    size: usize,
+    /// the band's lowest track in the channel
+    base: usize,
+    extent: (i64, i64),
+    /// supply contacts whose stubs tie the band's trunks
+    ties: BTreeSet<i64>,
+}
+
+impl Band {
+    fn shield_tracks(&self) -> impl Iterator<Item = usize> + '_ {
+        (0..self.size).step_by(2).map(|track| self.base + track)
+    }
+}
+
+/// Draws a cell from its circuit and its floorplan. With a frame the cell takes that height,
+/// otherwise the least height that its strips and trunks need.
+pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<Frame>) -> Result<Layout> {
     circuit.check(kit)?;
     let rules = Rules::of(kit);
-    let strips = strips(circuit, slices, &rules)?;
-
-    // horizontal positions: the natural contact-to-gate distance, widened where a gate has its
-    // own pad in the channel beside a diffusion stub that passes it
-    let mut columns: Vec<Vec<i64>> = Vec::new();
-    let mut taps: Vec<Option<i64>> = Vec::new();
-    let edge = kit.rule("NW.c") + rules.grid;
-    let mut x = rules.snap((rules.stub / 2 + rules.m1_space).max(edge + rules.cont / 2 + rules.active_enclosure));
-    for (index, pair) in strips.iter().enumerate() {
-        if index > 0 {
-            x += rules.slice_gap;
-        }
-        let count = pair.iter().map(|strip| strip.elements.len()).max().unwrap_or(0);
-        let padded = |column: usize| pair.iter().any(|strip| strip.bar.is_none() && strip.gate(column).is_some());
-        let stubbed = |column: usize| pair.iter().any(|strip| strip.elements.get(column).is_some_and(|element| enters_channel(circuit, strip, element).is_some()));
-        let mut positions = vec![x];
-        for column in 1..count {
-            let mut step = 0;
-            for strip in pair.iter() {
-                for element in strip.elements.iter().skip(column - 1).take(2) {
-                    if let Element::Gate { length, .. } = element {
-                        step = step.max(rules.snap(rules.cont / 2 + rules.cont_to_gate + length / 2));
-                    }
-                }
-            }
-            if (padded(column - 1) && stubbed(column)) || (padded(column) && stubbed(column - 1)) {
-                step = step.max(rules.column);
-            }
-            x += step;
-            positions.push(x);
-        }
-        if pair.iter().any(|strip| strip.bar.is_some()) {
-            x += rules.column;
-            taps.push(Some(x));
-        } else {
-            taps.push(None);
-        }
-        columns.push(positions);
+    let strips = strips(circuit, &floorplan.slices, &rules)?;
+    let (nmos_row, pmos_row) = (nm(floorplan.row.nmos_finger_um), nm(floorplan.row.pmos_finger_um));
+    ensure!(
+        nmos_row % rules.grid == 0 && pmos_row % rules.grid == 0,
+        "{}: the row's finger widths {} and {} um are off the {} nm grid",
+        circuit.name, floorplan.row.nmos_finger_um, floorplan.row.pmos_finger_um, rules.grid
+    );
+    for strip in strips.iter().flatten() {
+        let row = if strip.kind == Kind::Nmos { nmos_row } else { pmos_row };
+        ensure!(strip.width <= row, "{}: a strip of {} nm does not fit the row's {} nm", circuit.name, strip.width, row);
     }
-    let width = rules.snap(x + rules.cont / 2 + rules.active_enclosure + edge);
+    let mut shielded = BTreeMap::new();
+    for shield in &floorplan.shields {
+        let kind = if shield.supply == circuit.vss {
+            Kind::Nmos
+        } else if shield.supply == circuit.vdd {
+            Kind::Pmos
+        } else {
+            bail!("{}: {} is shielded by {}, which is not a supply", circuit.name, shield.net, shield.supply);
+        };
+        ensure!(shield.net != circuit.vss && shield.net != circuit.vdd, "{}: a supply is not shielded", circuit.name);
+        ensure!(shielded.insert(shield.net.clone(), kind).is_none(), "{}: {} is shielded twice", circuit.name, shield.net);
+    }
+    let tied: BTreeSet<&String> = floorplan.shields.iter().map(|shield| &shield.supply).collect();
 
-    // channel-entering elements by net, and the order of trunks
-    let entries = entries(circuit, &strips, &columns, &taps);
+    let placement = place(circuit, &strips, &floorplan.slices, &rules, &tied);
+    let width = placement.width;
+
+    // channel-entering elements by net, and the extent of every trunk
+    let entries = entries(circuit, &strips, &placement);
     let mut channel: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     for entry in &entries {
         channel.entry(entry.net.clone()).or_default().push(entry.x);
@@ -222,11 +283,10 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
             channel.entry(port.clone()).or_default();
         }
     }
-    let (order, above) = trunk_order(circuit, &entries, &channel)?;
+    let limit = rules.trunk_limit;
+    let reach = rules.via_endcap.max(rules.via / 2 + 50);
     let mut extents: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    for net in &order {
-        let xs = &channel[net];
-        let reach = rules.via_endcap.max(rules.via / 2 + 50);
+    for (net, xs) in &channel {
         let mut x0 = xs.iter().min().copied().unwrap_or(width / 2) - reach;
         let mut x1 = xs.iter().max().copied().unwrap_or(width / 2) + reach;
         let least = rules.snap(rules.m2_area / rules.m2_width + 1);
@@ -235,37 +295,61 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
             x0 -= grow;
             x1 += grow;
         }
-        let limit = rules.m1_space / 2 + rules.grid;
         let shift = (width - limit - x1).min(0) + (limit - x0).max(0);
         x0 += shift;
         x1 += shift;
         ensure!(x0 >= limit && x1 <= width - limit, "{}: trunk {net} is wider than the cell", circuit.name);
         extents.insert(net.clone(), (x0, x1));
     }
-    let tracks = assign_tracks(&order, &above, &extents, kit.rule("M2.b") + rules.grid);
-    let track_count = tracks.values().max().map_or(1, |top| top + 1);
+    for net in shielded.keys() {
+        ensure!(channel.contains_key(net), "{}: the shielded net {net} has no trunk", circuit.name);
+    }
+
+    // tracks: the vss band, the other nets, the vdd band
+    let space = kit.rule("M2.b") + rules.grid;
+    let middle: Vec<&Entry> = entries.iter().filter(|entry| !shielded.contains_key(&entry.net)).collect();
+    let free: BTreeMap<String, Vec<i64>> = channel.iter().filter(|(net, _)| !shielded.contains_key(*net)).map(|(net, xs)| (net.clone(), xs.clone())).collect();
+    for net in &floorplan.raised {
+        ensure!(free.contains_key(net), "{}: the raised net {net} has no trunk between the bands", circuit.name);
+    }
+    let (order, above) = trunk_order(circuit, &middle, &free, &floorplan.raised)?;
+    let middle_tracks = assign_tracks(&order, &above, &extents, space);
+    let middle_count = middle_tracks.values().max().map_or(0, |top| top + 1);
+    let mut bands = Vec::new();
+    for (supply, kind) in [(&circuit.vss, Kind::Nmos), (&circuit.vdd, Kind::Pmos)] {
+        let nets: Vec<String> = shielded.iter().filter(|(_, shielded)| **shielded == kind).map(|(net, _)| net.clone()).collect();
+        if !nets.is_empty() {
+            bands.push(band(circuit, supply, kind, &nets, &extents, &strips, &placement, &rules, space)?);
+        }
+    }
+    let bottom = bands.iter().find(|band| band.kind == Kind::Nmos).map_or(0, |band| band.size);
+    let mut tracks: BTreeMap<String, usize> = middle_tracks.iter().map(|(net, track)| (net.clone(), bottom + track)).collect();
+    for band in bands.iter_mut() {
+        band.base = if band.kind == Kind::Nmos { 0 } else { bottom + middle_count };
+        tracks.extend(band.nets.iter().map(|(net, track)| (net.clone(), band.base + track)));
+    }
+    let track_count = bands.iter().map(|band| band.size).sum::<usize>() + middle_count;
+    check_crossings(circuit, &entries, &tracks, &bands)?;
 
     // vertical frame
     let tap_active = (240, 540);
     let nmos_bottom = rules.snap(
         (tap_active.1 + rules.poly_to_active + rules.poly_endcap).max(tap_active.1 + 30 + kit.rule("pSD.j")),
     );
-    let nmos_width = strips.iter().flatten().filter(|strip| strip.kind == Kind::Nmos).map(|strip| strip.width).max().unwrap_or(0);
-    let pmos_width = strips.iter().flatten().filter(|strip| strip.kind == Kind::Pmos).map(|strip| strip.width).max().unwrap_or(0);
-    let nmos_top = nmos_bottom + nmos_width;
+    let nmos_top = nmos_bottom + nmos_row;
     let barred = strips.iter().flatten().any(|strip| strip.bar.is_some());
     let bar_reach = if barred { rules.poly_to_active + rules.bar + rules.gate_space } else { 0 };
     let margin = rules.snap(
         (rules.poly_to_active.max(rules.gate_cont_to_active - rules.poly_enclosure)).max(bar_reach) + rules.poly_pad / 2 + rules.grid,
     );
     let first_track = nmos_top + margin;
-    let last_track = first_track + rules.track * (track_count as i64 - 1);
+    let last_track = first_track + rules.track * (track_count.max(1) as i64 - 1);
     let well_gap = kit.rule("NW.c") + kit.rule("NW.d");
-    let mut pmos_bottom = (last_track + margin).max(nmos_top + well_gap).max(nmos_top + kit.rule("pSD.i") + kit.rule("pSD.j"));
+    let pmos_bottom = (last_track + margin).max(nmos_top + well_gap).max(nmos_top + kit.rule("pSD.i") + kit.rule("pSD.j"));
     // above the PMOS strips: implant enclosure, tap spacing, the n-well tap and the well's enclosure of it
     let tap_height = 300;
     let above_pmos = kit.rule("pSD.i") + kit.rule("pSD.d1") + tap_height + kit.rule("NW.e");
-    let natural = pmos_bottom + pmos_width + above_pmos;
+    let natural = pmos_bottom + pmos_row + above_pmos;
     let height = match frame {
         Some(frame) => {
             ensure!(frame.height >= natural, "{} needs a height of {} nm, more than the frame's {}", circuit.name, natural, frame.height);
@@ -273,10 +357,7 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
         }
         None => natural,
     };
-    pmos_bottom += height - natural;
-    let pmos_top = pmos_bottom + pmos_width;
-    let track_y: BTreeMap<String, i64> =
-        tracks.iter().map(|(net, track)| (net.clone(), first_track + rules.track * *track as i64)).collect();
+    let track_y = |track: usize| first_track + rules.track * track as i64;
 
     let mut layout = Layout { name: circuit.name.clone(), width, height, ..Default::default() };
 
@@ -297,8 +378,10 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     };
     layout.add(Rect::new("nwell", 0, nwell_bottom, width, height));
     let implant_bottom = nwell_bottom + kit.rule("NW.c") - kit.rule("pSD.i");
-    layout.add(Rect::new("psd", 0, implant_bottom, width, pmos_top + kit.rule("pSD.i")));
-    let ntap_bottom = pmos_top + kit.rule("pSD.i") + kit.rule("pSD.d1");
+    // a cell shorter than its frame leaves the room above its PMOS strips, where only supply
+    // stubs pass, and the implant runs on to the n-well tap so that neighbours meet without a step
+    let ntap_bottom = height - kit.rule("NW.e") - tap_height;
+    layout.add(Rect::new("psd", 0, implant_bottom, width, ntap_bottom - kit.rule("pSD.d1")));
     let ntap = (ntap_bottom, ntap_bottom + tap_height);
     let tap_inset = kit.rule("NW.e") + 10;
     for (y0, y1, implant) in [(tap_active.0, tap_active.1, true), (ntap.0, ntap.1, false)] {
@@ -326,35 +409,53 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
 
     // devices
     let mut gate_pads: BTreeSet<(i64, String)> = BTreeSet::new();
-    for ((pair, positions), tap) in strips.iter().zip(&columns).zip(&taps) {
+    for ((pair, positions), taps) in strips.iter().zip(&placement.columns).zip(&placement.taps) {
         for strip in pair {
             let (bottom, top) = match strip.kind {
-                Kind::Nmos => (nmos_bottom, nmos_bottom + strip.width),
-                Kind::Pmos => (pmos_top - strip.width, pmos_top),
+                Kind::Nmos => (nmos_top - strip.width, nmos_top),
+                Kind::Pmos => (pmos_bottom, pmos_bottom + strip.width),
             };
             // poly bar on the channel side, and its tap down or up to the trunk
             let bar = match strip.kind {
                 Kind::Nmos => (top + rules.poly_to_active, top + rules.poly_to_active + rules.bar),
                 Kind::Pmos => (bottom - rules.poly_to_active - rules.bar, bottom - rules.poly_to_active),
             };
+            let tap = if strip.kind == Kind::Pmos { taps.0 } else { taps.1 };
             if let (Some(net), Some(tap)) = (&strip.bar, tap) {
-                let first = strip.elements.iter().zip(positions).find_map(|(element, &x)| match element {
-                    Element::Gate { length, .. } => Some(x - length / 2),
-                    _ => None,
-                });
-                let first = first.with_context(|| format!("{}: a barred strip without gates", circuit.name))?;
-                layout.add(Rect::new("gatpoly", first, bar.0, tap + rules.bar / 2, bar.1));
-                let y = track_y[net];
+                let gates: Vec<(i64, i64)> = strip
+                    .elements
+                    .iter()
+                    .zip(positions)
+                    .filter_map(|(element, &x)| match element {
+                        Element::Gate { length, .. } => Some((x - length / 2, x + length - length / 2)),
+                        _ => None,
+                    })
+                    .collect();
+                ensure!(!gates.is_empty(), "{}: a barred strip without gates", circuit.name);
+                let x0 = gates[0].0.min(tap - rules.bar / 2);
+                let x1 = gates[gates.len() - 1].1.max(tap + rules.bar / 2);
+                layout.add(Rect::new("gatpoly", x0, bar.0, x1, bar.1));
+                let y = track_y(tracks[net]);
                 let (y0, y1) = match strip.kind {
                     Kind::Nmos => (bar.0, y),
                     Kind::Pmos => (y, bar.1),
                 };
                 layout.add(Rect::new("gatpoly", tap - rules.bar / 2, y0, tap + rules.bar / 2, y1));
-                gate_pads.insert((*tap, net.clone()));
+                gate_pads.insert((tap, net.clone()));
             }
             let left = positions[0] - rules.cont / 2 - rules.active_enclosure;
             let right = positions[strip.elements.len() - 1] + rules.cont / 2 + rules.active_enclosure;
             layout.add(Rect::new("activ", left, bottom, right, top));
+            if let Some(length) = strip.dummy {
+                let offset = dummy_offset(&rules, length);
+                let (y0, y1) = match strip.kind {
+                    Kind::Nmos => (bottom - rules.poly_endcap, top + rules.poly_to_active - rules.gate_space),
+                    Kind::Pmos => (bottom - rules.poly_to_active + rules.gate_space, top + rules.poly_endcap),
+                };
+                for x in [positions[0] - offset, positions[strip.elements.len() - 1] + offset] {
+                    layout.add(Rect::new("gatpoly", x - length / 2, y0, x + length - length / 2, y1));
+                }
+            }
             for (element, &x) in strip.elements.iter().zip(positions) {
                 match element {
                     Element::Diffusion { net, contacted: true } => {
@@ -364,14 +465,23 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
                         }
                         let low = conts[0] - rules.cont / 2 - kit.rule("M1.c1");
                         let high = conts[conts.len() - 1] + rules.cont / 2 + kit.rule("M1.c1");
-                        let (y0, y1) = if *net == circuit.vss {
-                            ensure!(strip.kind == Kind::Nmos, "{}: a PMOS strip reaches {net}", circuit.name);
-                            (rail / 2, high)
-                        } else if *net == circuit.vdd {
-                            ensure!(strip.kind == Kind::Pmos, "{}: an NMOS strip reaches {net}", circuit.name);
-                            (low, height - rail / 2)
+                        let tie = bands.iter().find(|band| band.supply == *net && band.kind == strip.kind && band.ties.contains(&x));
+                        let (y0, y1) = if *net == circuit.vss || *net == circuit.vdd {
+                            ensure!(
+                                (strip.kind == Kind::Nmos) == (*net == circuit.vss),
+                                "{}: a {:?} strip reaches {net}",
+                                circuit.name, strip.kind
+                            );
+                            let ys: Vec<i64> = tie.iter().flat_map(|band| band.shield_tracks()).map(track_y).collect();
+                            for &y in &ys {
+                                layout.add(Rect::centred("via1", x, y, rules.via, rules.via));
+                            }
+                            match strip.kind {
+                                Kind::Nmos => (rail / 2, ys.iter().map(|y| y + rules.via_endcap).max().unwrap_or(high).max(high)),
+                                Kind::Pmos => (ys.iter().map(|y| y - rules.via_endcap).min().unwrap_or(low).min(low), height - rail / 2),
+                            }
                         } else {
-                            let y = track_y[net];
+                            let y = track_y(tracks[net]);
                             layout.add(Rect::centred("via1", x, y, rules.via, rules.via));
                             match strip.kind {
                                 Kind::Nmos => (low, y + rules.via_endcap),
@@ -390,7 +500,7 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
                             }
                         } else {
                             gate_pads.insert((x, net.clone()));
-                            track_y[net]
+                            track_y(tracks[net])
                         };
                         let (y0, y1) = match strip.kind {
                             Kind::Nmos => (bottom - rules.poly_endcap, reach),
@@ -403,23 +513,32 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
         }
     }
     for (x, net) in gate_pads {
-        let y = track_y[&net];
+        let y = track_y(tracks[&net]);
         layout.add(Rect::centred("gatpoly", x, y, rules.poly_pad, rules.poly_pad));
         layout.add(Rect::centred("cont", x, y, rules.cont, rules.cont));
         layout.add(Rect::centred("metal1", x, y, rules.gate_pad, rules.gate_pad_height));
         layout.add(Rect::centred("via1", x, y, rules.via, rules.via));
     }
 
-    // trunks
-    for net in &order {
+    // trunks and shields
+    for net in channel.keys() {
         let (x0, x1) = extents[net];
-        let y = track_y[net];
+        let y = track_y(tracks[net]);
         let rect = Rect::new("metal2", x0, y - rules.m2_width / 2, x1, y + rules.m2_width / 2);
         layout.add(rect.clone());
+        layout.trunks.push((net.clone(), rect.clone()));
         if circuit.ports.contains(net) {
             layout.add(Rect { layer: "metal2_pin", ..rect.clone() });
             layout.labels.push(Label { layer: "metal2_text", text: net.clone(), x: (x0 + x1) / 2, y });
             layout.pins.push(Pin { net: net.clone(), rect, supply: None });
+        }
+    }
+    for band in &bands {
+        for track in band.shield_tracks() {
+            let y = track_y(track);
+            let rect = Rect::new("metal2", band.extent.0, y - rules.m2_width / 2, band.extent.1, y + rules.m2_width / 2);
+            layout.add(rect.clone());
+            layout.trunks.push((band.supply.clone(), rect));
         }
     }
     for port in &circuit.ports {
@@ -427,6 +546,176 @@ pub fn draw(kit: &Kit, circuit: &Circuit, slices: &[Slice], frame: Option<Frame>
     }
     layout.add(Rect::new("boundary", 0, 0, width, height));
     Ok(layout)
+}
+
+/// Centre of a dummy poly line from the centre of the contact column it stands beside: as near
+/// to the gate pitch as the poly's space to the active allows.
+fn dummy_offset(rules: &Rules, length: i64) -> i64 {
+    rules.cont / 2 + rules.active_enclosure + rules.poly_to_active + (length - length / 2)
+}
+
+/// Columns and bar taps of every slice, each slice as far left as the ends of those before it allow.
+fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rules, tied: &BTreeSet<&String>) -> Placement {
+    let spacing = |before: Item, after: Item| match (before, after) {
+        (Item::Active(_), Item::Active(_)) => rules.slice_gap,
+        (Item::Active(one), Item::Dummy(other, half)) | (Item::Dummy(other, half), Item::Active(one)) if one == other => {
+            rules.cont / 2 + rules.active_enclosure + rules.poly_to_active + half
+        }
+        (Item::Dummy(one, first), Item::Dummy(other, second)) if one == other => first + second + rules.gate_space,
+        // pads of one net on neighbouring taps may share a track
+        (Item::Tap, Item::Tap) => rules.column.max(rules.poly_pad + rules.gate_space).max(rules.gate_pad + rules.m1_space),
+        (Item::Tap, Item::Active(_)) | (Item::Active(_), Item::Tap) => rules.column,
+        _ => 0,
+    };
+    let reach = rules.via_endcap.max(rules.via / 2 + 50);
+    let margin = |item: Item| match item {
+        Item::Active(_) => rules.snap((rules.stub / 2 + rules.m1_space).max(rules.edge + rules.cont / 2 + rules.active_enclosure)),
+        Item::Dummy(_, half) => half + rules.gate_space / 2,
+        Item::Tap => (rules.poly_pad.max(rules.gate_pad) / 2 + rules.gate_space.max(rules.m1_space) / 2).max(reach + rules.trunk_limit),
+    };
+
+    let mut placed: Vec<(i64, Item)> = Vec::new();
+    let mut columns = Vec::new();
+    let mut taps = Vec::new();
+    for (pair, slice) in strips.iter().zip(slices) {
+        // the natural contact-to-gate distance, widened where a gate has its own pad in the
+        // channel beside a diffusion stub that passes it
+        let count = pair.iter().map(|strip| strip.elements.len()).max().unwrap_or(0);
+        let padded = |column: usize| pair.iter().any(|strip| strip.bar.is_none() && strip.gate(column).is_some());
+        let stubbed = |column: usize| {
+            pair.iter().any(|strip| strip.elements.get(column).is_some_and(|element| enters_channel(circuit, strip, element, tied)))
+        };
+        let mut positions = vec![0];
+        let mut x = 0;
+        for column in 1..count {
+            let mut step = 0;
+            for strip in pair.iter() {
+                for element in strip.elements.iter().skip(column - 1).take(2) {
+                    if let Element::Gate { length, .. } = element {
+                        step = step.max(rules.snap(rules.cont / 2 + rules.cont_to_gate + length / 2));
+                    }
+                }
+            }
+            if (padded(column - 1) && stubbed(column)) || (padded(column) && stubbed(column - 1)) {
+                step = step.max(rules.column);
+            }
+            x += step;
+            positions.push(x);
+        }
+
+        let barred = |kind: Kind| pair.iter().any(|strip| strip.kind == kind && strip.bar.is_some());
+        let (near, far) = match slice.taps {
+            Side::Right => (x + rules.column, x + 2 * rules.column),
+            Side::Left => (-rules.column, -2 * rules.column),
+        };
+        let pmos_tap = barred(Kind::Pmos).then_some(near);
+        let nmos_tap = barred(Kind::Nmos).then_some(if slice.split_taps && pmos_tap.is_some() { far } else { near });
+
+        let mut ends = Vec::new();
+        for strip in pair {
+            let last = positions[strip.elements.len() - 1];
+            ends.push((0, Item::Active(strip.kind)));
+            ends.push((last, Item::Active(strip.kind)));
+            if let Some(length) = strip.dummy {
+                let (offset, half) = (dummy_offset(rules, length), length - length / 2);
+                ends.push((-offset, Item::Dummy(strip.kind, half)));
+                ends.push((last + offset, Item::Dummy(strip.kind, half)));
+            }
+        }
+        ends.extend([pmos_tap, nmos_tap].into_iter().flatten().map(|tap| (tap, Item::Tap)));
+        let mut origin = ends.iter().map(|&(offset, item)| margin(item) - offset).max().unwrap_or(0);
+        for &(offset, item) in &ends {
+            for &(x, before) in &placed {
+                origin = origin.max(x + spacing(before, item) - offset);
+            }
+        }
+        let origin = rules.snap(origin);
+        placed.extend(ends.iter().map(|&(offset, item)| (origin + offset, item)));
+        columns.push(positions.iter().map(|x| origin + x).collect());
+        taps.push((pmos_tap.map(|x| origin + x), nmos_tap.map(|x| origin + x)));
+    }
+    let width = rules.snap(placed.iter().map(|&(x, item)| x + margin(item)).max().unwrap_or(0));
+    Placement { columns, taps, width }
+}
+
+/// The band of one supply: its nets packed onto tracks between trunks of the supply, which
+/// reach past every shielded trunk and are tied through the stubs of the supply's contacts.
+fn band(
+    circuit: &Circuit,
+    supply: &str,
+    kind: Kind,
+    nets: &[String],
+    extents: &BTreeMap<String, (i64, i64)>,
+    strips: &[Vec<Strip>],
+    placement: &Placement,
+    rules: &Rules,
+    space: i64,
+) -> Result<Band> {
+    let packed = assign_tracks(nets, &BTreeMap::new(), extents, space);
+    let groups = packed.values().max().map_or(0, |top| top + 1);
+    let mut x0 = nets.iter().map(|net| extents[net].0).min().unwrap_or(0) - rules.track;
+    let mut x1 = nets.iter().map(|net| extents[net].1).max().unwrap_or(0) + rules.track;
+    x0 = x0.max(rules.trunk_limit);
+    x1 = x1.min(placement.width - rules.trunk_limit);
+
+    let mut contacts = Vec::new();
+    for (pair, positions) in strips.iter().zip(&placement.columns) {
+        for strip in pair.iter().filter(|strip| strip.kind == kind) {
+            for (element, &x) in strip.elements.iter().zip(positions) {
+                if matches!(element, Element::Diffusion { net, contacted: true } if net == supply) {
+                    contacts.push(x);
+                }
+            }
+        }
+    }
+    let reach = rules.via_endcap.max(rules.via / 2 + 50);
+    let inside = |x: i64, x0: i64, x1: i64| x - reach >= x0 && x + reach <= x1;
+    if !contacts.iter().any(|&x| inside(x, x0, x1)) {
+        // no contact under the band: the trunks run on to the nearest one
+        let nearest = contacts
+            .iter()
+            .min_by_key(|&&x| (x0 - x).max(x - x1))
+            .with_context(|| format!("{}: no {supply} contact to tie the shield of {}", circuit.name, nets.join(", ")))?;
+        x0 = x0.min(nearest - reach);
+        x1 = x1.max(nearest + reach);
+    }
+    let ties = contacts.into_iter().filter(|&x| inside(x, x0, x1)).collect();
+    let mut tracks: BTreeMap<String, usize> = packed.into_iter().map(|(net, group)| (net, 2 * group + 1)).collect();
+    if kind == Kind::Pmos {
+        // the vdd band is read from the top down
+        for track in tracks.values_mut() {
+            *track = 2 * groups - *track;
+        }
+    }
+    Ok(Band { supply: supply.to_string(), kind, nets: tracks, size: 2 * groups + 1, base: 0, extent: (x0, x1), ties })
+}
+
+/// A PMOS wire and an NMOS wire of different nets that leave their strips at one x must end on
+/// trunks with the PMOS net's above.
+fn check_crossings(
+    circuit: &Circuit,
+    entries: &[Entry],
+    tracks: &BTreeMap<String, usize>,
+    bands: &[Band],
+) -> Result<()> {
+    let mut wires: Vec<(i64, &str, bool, usize)> = entries.iter().map(|entry| (entry.x, entry.net.as_str(), entry.top, tracks[&entry.net])).collect();
+    for band in bands {
+        let top = band.kind == Kind::Pmos;
+        let reached = if top { band.shield_tracks().min() } else { band.shield_tracks().max() };
+        for &x in &band.ties {
+            wires.push((x, band.supply.as_str(), top, reached.unwrap_or(band.base)));
+        }
+    }
+    for upper in wires.iter().filter(|wire| wire.2) {
+        for lower in wires.iter().filter(|wire| !wire.2 && wire.0 == upper.0 && wire.1 != upper.1) {
+            ensure!(
+                upper.3 > lower.3,
+                "{}: the floorplan asks for crossing wires of {} and {} at x = {} nm; reorder or flip its slices",
+                circuit.name, upper.1, lower.1, upper.0
+            );
+        }
+    }
+    Ok(())
 }
 
 fn contact_column(rules: &Rules, bottom: i64, top: i64) -> Vec<i64> {
@@ -453,10 +742,12 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
             }
             let mut elements: Vec<Element> = Vec::new();
             let mut width = None;
+            let mut starving = true;
             for finger in fingers {
                 let device = circuit.device(&finger.device).with_context(|| format!("{}: no device {}", circuit.name, finger.device))?;
                 ensure!(device.kind == kind, "{}: {} is placed in the wrong strip", circuit.name, device.name);
                 *used.entry(&device.name).or_insert(0) += 1;
+                starving &= device.role == Role::Starving;
                 let finger_width = rules.snap((device.finger_w_um() * 1000.0).round() as i64);
                 match width {
                     None => width = Some(finger_width),
@@ -481,7 +772,11 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
                 })
                 .collect();
             let bar = if gates.len() == 1 { gates.into_iter().next().cloned() } else { None };
-            pair.push(Strip { kind, width: width.unwrap(), elements, bar });
+            let dummy = elements.iter().find_map(|element| match element {
+                Element::Gate { length, .. } if starving => Some(*length),
+                _ => None,
+            });
+            pair.push(Strip { kind, width: width.unwrap(), elements, bar, dummy });
         }
         pairs.push(pair);
     }
@@ -512,26 +807,30 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
     Ok(pairs)
 }
 
-fn enters_channel(circuit: &Circuit, strip: &Strip, element: &Element) -> Option<String> {
+/// Whether an element sends a wire into the channel; the contacts of a supply that ties a
+/// shield count, because they may.
+fn enters_channel(circuit: &Circuit, strip: &Strip, element: &Element, tied: &BTreeSet<&String>) -> bool {
     match element {
-        Element::Diffusion { net, contacted: true } if *net != circuit.vdd && *net != circuit.vss => Some(net.clone()),
-        Element::Gate { net, .. } if strip.bar.is_none() => Some(net.clone()),
-        _ => None,
+        Element::Diffusion { net, contacted: true } => (*net != circuit.vdd && *net != circuit.vss) || tied.contains(net),
+        Element::Gate { .. } => strip.bar.is_none(),
+        _ => false,
     }
 }
 
-fn entries(circuit: &Circuit, strips: &[Vec<Strip>], columns: &[Vec<i64>], taps: &[Option<i64>]) -> Vec<Entry> {
+fn entries(circuit: &Circuit, strips: &[Vec<Strip>], placement: &Placement) -> Vec<Entry> {
     let mut found = Vec::new();
-    for ((pair, positions), tap) in strips.iter().zip(columns).zip(taps) {
+    for ((pair, positions), taps) in strips.iter().zip(&placement.columns).zip(&placement.taps) {
         for strip in pair {
             let top = strip.kind == Kind::Pmos;
             for (element, &x) in strip.elements.iter().zip(positions) {
-                if let Some(net) = enters_channel(circuit, strip, element) {
-                    found.push(Entry { x, net, top });
+                if enters_channel(circuit, strip, element, &BTreeSet::new()) {
+                    let (Element::Diffusion { net, .. } | Element::Gate { net, .. }) = element;
+                    found.push(Entry { x, net: net.clone(), top });
                 }
             }
+            let tap = if top { taps.0 } else { taps.1 };
             if let (Some(net), Some(x)) = (&strip.bar, tap) {
-                found.push(Entry { x: *x, net: net.clone(), top });
+                found.push(Entry { x, net: net.clone(), top });
             }
         }
     }
@@ -542,10 +841,14 @@ fn entries(circuit: &Circuit, strips: &[Vec<Strip>], columns: &[Vec<i64>], taps:
 /// strips at one x, the PMOS net's trunk must lie above the NMOS net's, or the wires would cross.
 fn trunk_order(
     circuit: &Circuit,
-    entries: &[Entry],
+    entries: &[&Entry],
     channel: &BTreeMap<String, Vec<i64>>,
+    raised: &[String],
 ) -> Result<(Vec<String>, BTreeMap<String, BTreeSet<String>>)> {
     let mut above: BTreeMap<String, BTreeSet<String>> = channel.keys().map(|net| (net.clone(), BTreeSet::new())).collect();
+    for (net, highs) in above.iter_mut().filter(|(net, _)| !raised.contains(net)) {
+        highs.extend(raised.iter().filter(|high| *high != net).cloned());
+    }
     for top in entries.iter().filter(|entry| entry.top) {
         for bottom in entries.iter().filter(|entry| !entry.top && entry.x == top.x && entry.net != top.net) {
             above.get_mut(&bottom.net).unwrap().insert(top.net.clone());

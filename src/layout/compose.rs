@@ -26,16 +26,16 @@ fn pin<'a>(layout: &'a Layout, net: &str) -> Result<&'a Pin> {
     layout.pins.iter().find(|pin| pin.net == net).with_context(|| format!("{} has no pin {net}", layout.name))
 }
 
-/// The via1 on a trunk that lies nearest to one end of it.
-fn end_via(layout: &Layout, trunk: &Rect, right: bool) -> Result<(i64, i64)> {
-    let centres = layout
+/// The via1 on a trunk that lies nearest to its left end.
+fn first_via(layout: &Layout, trunk: &Rect) -> Result<(i64, i64)> {
+    layout
         .rects
         .iter()
         .filter(|rect| rect.layer == "via1")
         .map(|rect| ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2))
-        .filter(|&(x, y)| x > trunk.x0 && x < trunk.x1 && y > trunk.y0 && y < trunk.y1);
-    let found = if right { centres.max_by_key(|centre| centre.0) } else { centres.min_by_key(|centre| centre.0) };
-    found.with_context(|| format!("{}: no via on the trunk at y = {}", layout.name, trunk.y0))
+        .filter(|&(x, y)| x > trunk.x0 && x < trunk.x1 && y > trunk.y0 && y < trunk.y1)
+        .min_by_key(|centre| centre.0)
+        .with_context(|| format!("{}: no via on the trunk at y = {}", layout.name, trunk.y0))
 }
 
 /// Two cells abutted left to right in the order of the composite's instances. Every port of the
@@ -66,6 +66,9 @@ pub fn row(kit: &Kit, composite: &Composite, children: &[(&Circuit, &Layout)]) -
         for rect in child.rects.iter().filter(|rect| !rect.layer.ends_with("_pin") && rect.layer != "boundary") {
             layout.add(Rect { x0: rect.x0 + dx, x1: rect.x1 + dx, ..rect.clone() });
         }
+        for (net, rect) in &child.trunks {
+            layout.trunks.push((net.clone(), Rect { x0: rect.x0 + dx, x1: rect.x1 + dx, ..rect.clone() }));
+        }
     }
 
     // the child pin that each instance connects to a net
@@ -87,7 +90,11 @@ pub fn row(kit: &Kit, composite: &Composite, children: &[(&Circuit, &Layout)]) -
     for net in inner {
         let ends = pins_on(net)?;
         ensure!(ends.len() == 2 && ends[0].0.supply.is_none(), "{}: net {net} is not a link between two signal pins", composite.name);
-        let (from, to) = (end_via(ends[0].1, &ends[0].0.rect, true)?, end_via(ends[1].1, &ends[1].0.rect, false)?);
+        // the link leaves the left trunk at its middle, the axis of the switch's mirrored gates
+        let start = &ends[0].0.rect;
+        let grid = kit.grid_nm();
+        let from = ((start.x0 + start.x1) / 2 / grid * grid, (start.y0 + start.y1) / 2);
+        let to = first_via(ends[1].1, &ends[1].0.rect)?;
         let (from, to) = ((from.0 + ends[0].2, from.1), (to.0 + ends[1].2, to.1));
         for (x, y) in [from, to] {
             layout.add(Rect::centred("via2", x, y, via, via));

@@ -59,6 +59,8 @@ pub struct Layout {
     pub rects: Vec<Rect>,
     pub labels: Vec<Label>,
     pub pins: Vec<Pin>,
+    /// every Metal2 trunk of the channel with its net, shields included
+    pub trunks: Vec<(String, Rect)>,
     /// lowest and highest legal bottom edge of the n-well
     pub well_range: (i64, i64),
 }

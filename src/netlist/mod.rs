@@ -13,10 +13,27 @@ pub enum Kind {
     Pmos,
 }
 
+/// What a device does in its cell, which decides how it is folded into fingers.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    /// drives a switching node, from drains shared by pairs of fingers
+    Switching,
+    Starving,
+    Select,
+    Decoupling,
+}
+
+impl Role {
+    pub fn shared_drain(self) -> bool {
+        self == Role::Switching
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Mos {
     pub name: String,
     pub kind: Kind,
+    pub role: Role,
     pub drain: String,
     pub gate: String,
     pub source: String,
@@ -85,6 +102,14 @@ impl Circuit {
                 device.finger_w_um() >= limits.min_w_um - 1e-9,
                 "{}.{}: {} um per finger is below the kit's {} um",
                 self.name, device.name, device.finger_w_um(), limits.min_w_um
+            );
+            // the layout draws W / fingers, so it must land on the grid to match the schematic
+            let width = (device.w_um * 1000.0).round() as i64;
+            let grid = kit.grid_nm();
+            ensure!(
+                width % (device.fingers as i64 * grid) == 0,
+                "{}.{}: {} um in {} fingers is {:.4} um per finger, off the {grid} nm grid",
+                self.name, device.name, device.w_um, device.fingers, device.finger_w_um()
             );
             for net in [&device.drain, &device.gate, &device.source] {
                 ensure!(is_net_name(net), "{}.{}: '{net}' is not a net name", self.name, device.name);
@@ -265,8 +290,8 @@ mod tests {
             vdd: "vdd".into(),
             vss: "vss".into(),
             devices: vec![
-                Mos { name: "mp".into(), kind: Kind::Pmos, drain: "y".into(), gate: "a".into(), source: "vdd".into(), w_um: 1.0, l_um: 0.13, fingers: 1 },
-                Mos { name: "mn".into(), kind: Kind::Nmos, drain: "y".into(), gate: "a".into(), source: "vss".into(), w_um: 0.5, l_um: 0.13, fingers: 1 },
+                Mos { name: "mp".into(), kind: Kind::Pmos, role: Role::Select, drain: "y".into(), gate: "a".into(), source: "vdd".into(), w_um: 1.0, l_um: 0.13, fingers: 1 },
+                Mos { name: "mn".into(), kind: Kind::Nmos, role: Role::Select, drain: "y".into(), gate: "a".into(), source: "vss".into(), w_um: 0.5, l_um: 0.13, fingers: 1 },
             ],
         }
     }
@@ -294,6 +319,39 @@ mod tests {
         cell.devices[1].fingers = 2;
         let error = cell.to_spice(&kit).unwrap_err().to_string();
         assert!(error.contains("per finger is below"), "{error}");
+    }
+
+    #[test]
+    fn finger_off_grid_fails() {
+        let kit = Kit::by_name("ihp-sg13g2").unwrap();
+        let mut cell = inverter();
+        cell.devices[0].w_um = 1.01;
+        cell.devices[0].fingers = 2;
+        assert!(cell.to_spice(&kit).is_ok(), "1.01 um in two fingers is 505 nm each");
+        cell.devices[0].fingers = 3;
+        let error = cell.to_spice(&kit).unwrap_err().to_string();
+        assert!(error.contains("off the 5 nm grid"), "{error}");
+    }
+
+    #[test]
+    fn decoupling_device_on_one_supply_is_accepted() {
+        let kit = Kit::by_name("ihp-sg13g2").unwrap();
+        let mut cell = inverter();
+        cell.ports.push("bias".into());
+        cell.devices.push(Mos {
+            name: "mn_decap".into(),
+            kind: Kind::Nmos,
+            role: Role::Decoupling,
+            drain: "vss".into(),
+            gate: "bias".into(),
+            source: "vss".into(),
+            w_um: 9.6,
+            l_um: 1.0,
+            fingers: 1,
+        });
+        let text = cell.to_spice(&kit).unwrap();
+        assert!(text.contains("Xmn_decap vss bias vss vss sg13_lv_nmos w=9.6u l=1u ng=1"), "{text}");
+        assert_eq!(cell.logic_levels(&[("a", true), ("bias", true)]).unwrap()["y"], Some(false));
     }
 
     #[test]

@@ -3,6 +3,9 @@ use std::path::PathBuf;
 
 use anyhow::{bail, ensure, Context, Result};
 
+use super::Kind;
+use crate::design::Row;
+
 /// The subcircuits of SPICE files as the crate or Magic writes them, one device per line.
 #[derive(Debug, Clone, Default)]
 pub struct Subcircuits {
@@ -97,14 +100,14 @@ impl Subcircuit {
     }
 }
 
-/// Smallest and largest finger width that a scaled device may take.
+/// Narrowest finger that a scaled device may take; the widest is the row's.
 pub const FINGER_MIN_UM: f64 = 0.30;
-pub const FINGER_MAX_UM: f64 = 2.00;
 
 /// A copy of a netlist with the starving devices of delay_cell (mn_bias1, mp_bias2 and so on)
 /// widened or narrowed by one factor. A device keeps its finger count while every finger stays
-/// inside the finger limits, and otherwise takes the smallest odd count that fits.
-pub fn scale_starving(text: &str, factor: f64) -> Result<String> {
+/// between the least finger width and the row's finger width of its kind, and otherwise takes the
+/// smallest odd count that fits.
+pub fn scale_starving(text: &str, factor: f64, row: &Row) -> Result<String> {
     ensure!(factor > 0.0 && factor.is_finite(), "the scale factor must be positive, not {factor}");
     let mut lines = Vec::new();
     let mut in_cell = false;
@@ -114,10 +117,12 @@ pub fn scale_starving(text: &str, factor: f64) -> Result<String> {
         match words.first().map(String::as_str) {
             Some(".subckt") => in_cell = words.get(1).is_some_and(|name| name == "delay_cell"),
             Some(".ends") => in_cell = false,
-            Some(name) if in_cell && is_starving(name) => {
-                lines.push(scale_line(line, factor)?);
-                scaled += 1;
-                continue;
+            Some(name) if in_cell => {
+                if let Some(kind) = starving(name) {
+                    lines.push(scale_line(line, factor, row.finger_um(kind))?);
+                    scaled += 1;
+                    continue;
+                }
             }
             _ => {}
         }
@@ -127,13 +132,17 @@ pub fn scale_starving(text: &str, factor: f64) -> Result<String> {
     Ok(lines.join("\n") + "\n")
 }
 
-fn is_starving(name: &str) -> bool {
+fn starving(name: &str) -> Option<Kind> {
     let name = name.strip_prefix('x').unwrap_or(name);
-    let Some(rest) = name.strip_prefix("mn_bias").or_else(|| name.strip_prefix("mp_bias")) else { return false };
-    !rest.is_empty() && rest.chars().all(|c| c.is_ascii_digit())
+    let (kind, rest) = match (name.strip_prefix("mn_bias"), name.strip_prefix("mp_bias")) {
+        (Some(rest), _) => (Kind::Nmos, rest),
+        (_, Some(rest)) => (Kind::Pmos, rest),
+        _ => return None,
+    };
+    (!rest.is_empty() && rest.chars().all(|c| c.is_ascii_digit())).then_some(kind)
 }
 
-fn scale_line(line: &str, factor: f64) -> Result<String> {
+fn scale_line(line: &str, factor: f64, widest: f64) -> Result<String> {
     let mut words: Vec<String> = line.split_whitespace().map(str::to_string).collect();
     let width = words.iter().position(|word| word.to_lowercase().starts_with("w=")).with_context(|| format!("starving device without w=: {line}"))?;
     let count = words.iter().position(|word| word.to_lowercase().starts_with("ng=")).with_context(|| format!("starving device without ng=: {line}"))?;
@@ -143,22 +152,22 @@ fn scale_line(line: &str, factor: f64) -> Result<String> {
         .with_context(|| format!("starving device width not in um: {line}"))?;
     let old_count: u32 = words[count][3..].parse().with_context(|| format!("starving device finger count garbled: {line}"))?;
     let new_width = (old_width * factor * 100.0).round() / 100.0;
-    let new_count = fingers(new_width, old_count)?;
+    let new_count = fingers(new_width, old_count, widest)?;
     words[width] = format!("w={}u", super::um(new_width));
     words[count] = format!("ng={new_count}");
     Ok(words.join(" "))
 }
 
-fn fingers(width: f64, keep: u32) -> Result<u32> {
-    let fits = |count: u32| (FINGER_MIN_UM..=FINGER_MAX_UM).contains(&(width / count as f64));
+fn fingers(width: f64, keep: u32, widest: f64) -> Result<u32> {
+    let fits = |count: u32| (FINGER_MIN_UM..=widest).contains(&(width / count as f64));
     if keep > 0 && fits(keep) {
         return Ok(keep);
     }
     let mut count = 1;
-    while width / count as f64 > FINGER_MAX_UM {
+    while width / count as f64 > widest {
         count += 2;
     }
-    ensure!(fits(count), "no odd finger count puts {width:.3} um within {FINGER_MIN_UM:.2} to {FINGER_MAX_UM:.2} um per finger");
+    ensure!(fits(count), "no odd finger count puts {width:.3} um within {FINGER_MIN_UM:.2} to {widest:.2} um per finger");
     Ok(count)
 }
 
@@ -205,32 +214,45 @@ Xmn_bias2 x2n vbn vss vss sg13_lv_nmos w=17.1u l=0.13u ng=9
         assert!(cells(".ends\n").unwrap_err().to_string().contains("without .subckt"));
     }
 
+    const ROW: Row = Row { nmos_finger_um: 9.6, pmos_finger_um: 10.2 };
+
     #[test]
     fn starving_devices_scale_and_others_stay() {
-        let scaled = scale_starving(PAIR, 1.1).unwrap();
-        assert!(scaled.contains("Xmp_bias1 x1p vbp vdd vdd sg13_lv_pmos w=14.85u l=0.13u ng=9"), "{scaled}");
+        let scaled = scale_starving(PAIR, 1.1, &ROW).unwrap();
+        assert!(scaled.contains("Xmp_bias1 x1p vbp vdd vdd sg13_lv_pmos w=14.85u l=0.13u ng=7"), "{scaled}");
         assert!(scaled.contains("Xmn_bias1 x1n vbn vss vss sg13_lv_nmos w=9.35u l=0.13u ng=5"), "{scaled}");
-        assert!(scaled.contains("Xmn_bias2 x2n vbn vss vss sg13_lv_nmos w=18.81u l=0.13u ng=11"), "{scaled}");
+        assert!(scaled.contains("Xmn_bias2 x2n vbn vss vss sg13_lv_nmos w=18.81u l=0.13u ng=9"), "{scaled}");
         assert!(scaled.contains("Xmp1 n1 in x1p vdd sg13_lv_pmos w=4.0u l=0.13u ng=2"));
         assert!(scaled.contains("Xmn_ref out sel ref vss sg13_lv_nmos w=5.6u l=0.13u ng=4"));
     }
 
     #[test]
+    fn single_fingers_past_the_row_are_split() {
+        let text = ".subckt delay_cell in out\nXmn_bias1 x1n vbn vss vss sg13_lv_nmos w=9.6u l=0.13u ng=1\n\
+                    Xmp_bias1 x1p vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=1\n.ends\n";
+        let scaled = scale_starving(text, 1.0625, &ROW).unwrap();
+        assert!(scaled.contains("Xmn_bias1 x1n vbn vss vss sg13_lv_nmos w=10.2u l=0.13u ng=3"), "{scaled}");
+        assert!(scaled.contains("Xmp_bias1 x1p vbp vdd vdd sg13_lv_pmos w=10.2u l=0.13u ng=1"), "{scaled}");
+    }
+
+    #[test]
     fn finger_limits() {
-        // 8.5 um in 5 fingers is 1.70 um each; at 2.00 um exactly it stays, just past it takes 7
-        assert_eq!(fingers(10.0, 5).unwrap(), 5);
-        assert_eq!(fingers(10.05, 5).unwrap(), 7);
-        assert_eq!(fingers(1.5, 5).unwrap(), 5);
-        assert_eq!(fingers(1.45, 5).unwrap(), 1);
-        assert!(fingers(0.25, 1).is_err());
+        // 48 um in 5 fingers is 9.6 um each, the NMOS row: it stays, and just past it takes 7
+        assert_eq!(fingers(48.0, 5, 9.6).unwrap(), 5);
+        assert_eq!(fingers(48.05, 5, 9.6).unwrap(), 7);
+        assert_eq!(fingers(51.0, 5, 10.2).unwrap(), 5);
+        assert_eq!(fingers(51.05, 5, 10.2).unwrap(), 7);
+        assert_eq!(fingers(1.5, 5, 9.6).unwrap(), 5);
+        assert_eq!(fingers(1.45, 5, 9.6).unwrap(), 1);
+        assert!(fingers(0.25, 1, 9.6).is_err());
     }
 
     #[test]
     fn scaling_without_starving_devices_fails() {
-        let error = scale_starving(".subckt delay_cell in out\nXmn1 out in 0 0 n w=1u l=0.13u ng=1\n.ends\n", 1.2).unwrap_err();
+        let error = scale_starving(".subckt delay_cell in out\nXmn1 out in 0 0 n w=1u l=0.13u ng=1\n.ends\n", 1.2, &ROW).unwrap_err();
         assert!(error.to_string().contains("no starving devices"));
-        assert!(scale_starving(PAIR, 0.0).is_err());
+        assert!(scale_starving(PAIR, 0.0, &ROW).is_err());
         let garbled = PAIR.replace("w=13.5u", "w=13.5");
-        assert!(scale_starving(&garbled, 1.2).unwrap_err().to_string().contains("not in um"));
+        assert!(scale_starving(&garbled, 1.2, &ROW).unwrap_err().to_string().contains("not in um"));
     }
 }

@@ -3,6 +3,10 @@ taps = 1
 fref_min_hz = 400e6
 fref_max_hz = 600e6
 
+[row]
+nmos_finger_um = 9.6
+pmos_finger_um = 10.2
+
 [cells.rotation_switch]
 mp_inv = { w = 0.6, l = 0.13 }
 mn_inv = { w = 0.3, l = 0.13 }
