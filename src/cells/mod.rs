@@ -1,4 +1,4 @@
-use anyhow::{ensure, Result};
+use anyhow::Result;
 
 use crate::design::Description;
 use crate::layout::cell::{finger, Finger, Floorplan, Shield, Side, Slice};
@@ -37,31 +37,15 @@ impl Devices<'_> {
         Ok(())
     }
 
-    fn fingers(&self, name: &str) -> u32 {
-        self.list.iter().find(|device| device.name == name).map_or(0, |device| device.fingers)
-    }
-
-    /// Devices in series from the rail outwards, finger by finger, every other finger mirrored
-    /// so that neighbours share their diffusion.
-    fn series(&self, names: &[&str]) -> Result<Vec<Finger>> {
-        let count = self.fingers(names[0]);
-        for name in names {
-            ensure!(self.fingers(name) == count, "{}: the devices of a series stack need equal finger counts", self.cell);
-        }
-        let mut row = Vec::new();
-        for index in 0..count {
-            if index % 2 == 0 {
-                row.extend(names.iter().map(|name| finger(name, false)));
-            } else {
-                row.extend(names.iter().rev().map(|name| finger(name, true)));
-            }
-        }
-        Ok(row)
+    /// The fingers of one device, every other one mirrored so that neighbours share their diffusion.
+    fn fingers(&self, name: &str) -> Vec<Finger> {
+        let count = self.list.iter().find(|device| device.name == name).map_or(0, |device| device.fingers);
+        (0..count).map(|index| finger(name, index % 2 == 1)).collect()
     }
 
     /// One PMOS device over one NMOS device.
-    fn slice(&self, pmos: &str, nmos: &str, taps: Side) -> Result<Slice> {
-        Ok(Slice { pmos: self.series(&[pmos])?, nmos: self.series(&[nmos])?, taps, ..Default::default() })
+    fn slice(&self, pmos: &str, nmos: &str, taps: Side) -> Slice {
+        Slice { pmos: self.fingers(pmos), nmos: self.fingers(nmos), taps, ..Default::default() }
     }
 
     fn floorplan(&self, slices: Vec<Slice>, shields: &[(&str, &str)], raised: &[&str]) -> Floorplan {
@@ -97,13 +81,13 @@ fn rotation_switch(description: &Description) -> Result<(Circuit, Floorplan)> {
     // the ref gates are the prev gates mirrored about the output, so both paths carry the same
     // parasitics. Their PMOS and NMOS bars take selt and selb in opposite order, so each bar is
     // tapped in a column of its own or the two gate trunks would have to cross.
-    let mut prev = devices.slice("mp_prev", "mn_prev", Side::Left)?;
-    let mut reference = devices.slice("mp_ref", "mn_ref", Side::Right)?;
+    let mut prev = devices.slice("mp_prev", "mn_prev", Side::Left);
+    let mut reference = devices.slice("mp_ref", "mn_ref", Side::Right);
     prev.split_taps = true;
     reference.split_taps = true;
     let slices = vec![
-        devices.slice("mp_inv", "mn_inv", Side::Right)?,
-        devices.slice("mp_buf", "mn_buf", Side::Right)?,
+        devices.slice("mp_inv", "mn_inv", Side::Right),
+        devices.slice("mp_buf", "mn_buf", Side::Right),
         prev,
         reference,
     ];
@@ -127,12 +111,12 @@ fn delay_cell(description: &Description) -> Result<(Circuit, Floorplan)> {
         devices.add(&names[3], Kind::Nmos, Role::Starving, &lower, "vbn", "vss")?;
         // the inverter's gates are tapped on its input side, which keeps n1 short; the tail
         // nodes run through the channel to the starving devices beside it
-        slices.push(devices.slice(&names[1], &names[2], Side::Left)?);
-        slices.push(devices.slice(&names[0], &names[3], Side::Right)?);
+        slices.push(devices.slice(&names[1], &names[2], Side::Left));
+        slices.push(devices.slice(&names[0], &names[3], Side::Right));
     }
     devices.add("mp_decap", Kind::Pmos, Role::Decoupling, "vdd", "vbp", "vdd")?;
     devices.add("mn_decap", Kind::Nmos, Role::Decoupling, "vss", "vbn", "vss")?;
-    slices.push(devices.slice("mp_decap", "mn_decap", Side::Right)?);
+    slices.push(devices.slice("mp_decap", "mn_decap", Side::Right));
     let floorplan = devices.floorplan(slices, &[("vbn", "vss"), ("vbp", "vdd")], &[]);
     Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), floorplan))
 }
