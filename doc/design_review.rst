@@ -128,7 +128,7 @@ R4. Control-voltage headroom
 :Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
 :Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
 :Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
-:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at every corner with an ideal bias (vbn = vctrl, vbp = vdd - vctrl). At vctrl = vdd - 0.3 V and ss_hot the pair takes 196.0 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) but not inside the 181.2 ps that the 15 % sizing margin asks for (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 17.5 ns at every corner (row cell_delay_slow_end, at least 359.4 ps). The window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
+:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at every corner with an ideal bias (vbn = vctrl, vbp = vdd - vctrl). At vctrl = vdd - 0.3 V and ss_hot the pair, redrawn in the taller row of Layout of line_pair, takes 182.3 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) but not inside the 181.2 ps that the 15 % sizing margin asks for (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 11.4 ns at every corner (row cell_delay_slow_end, at least 359.4 ps). The window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
 
 R5. Charge sharing in the pump
 ------------------------------
@@ -216,7 +216,7 @@ S4. Four inversions at ss_hot
 :Failing case: With the cell ordered starved, starved, restoring, restoring and the transmission-gate switch in front, the pair took 280.0 ps (rise) and 272.6 ps (fall) at ss_hot with vctrl = 0.78 V, and still 265.7 ps with vctrl at the rail, in the schematic. T/8 of 600 MHz is 208.3 ps, and 181.2 ps with the 15 % sizing margin. Every stage took 50 to 75 ps at 1.08 V and 125 C, and the restoring inverters, driven by slow starved ramps, about 60 ps each, so no sizing of that cell reached 600 MHz or even 500 MHz at ss_hot. The lock_600 row would have failed at ss_hot.
 :Fix: The restoring inverters are removed, and the cell is two current-starved inverters. It still does not invert, and every edge still passes one NMOS-starved and one PMOS-starved transition. Its taps carry starved edges, so ref_driver becomes a starved inverter sized as stage 2, and the feedback buffers and pulse_gen take slow edges at their inputs.
 :Covered by: The rows cell_delay_fast_end (at most 208.3 ps, binding) and cell_delay_fast_margin (at most 181.2 ps, stretch) of the project's configuration, on the extracted switch and cell at every corner.
-:Status: Fixed for 600 MHz. After extraction line_pair takes 196.0 ps at ss_hot and 0.78 V, so the margin of 15 % is missed by 14.8 ps and stands on the pending list as a miss.
+:Status: Fixed for 600 MHz. After extraction the redrawn line_pair takes 182.3 ps at ss_hot and 0.78 V (196.0 ps as first drawn), so the margin of 15 % is missed by 1.1 ps and stands on the pending list as a miss.
 
 S5. Delay gain between lock points
 ----------------------------------
@@ -230,7 +230,7 @@ S6. Skew between the gates of the switch
 ----------------------------------------
 
 :Failing case: In state r the reference reaches cell r through the ref gate of its switch, and every other cell takes its edge through a prev gate, so any difference between the two paths stays at position 0 in every state and survives DSC. With sel driven from outside and selb from the cell's inverter, the extracted ref path passed a rising edge 3.1 ps later than the prev path at tt and 5.2 ps later at ss_hot, with vctrl = 0.6 V (falling edge 3.6 and 5.4 ps earlier). The gate that an inverter holds moves with the channel charge of the switch, and the one held from outside does not, so the two paths see different gate drive. The whole budget of position-tied errors is 1 ps at 400 MHz (R3).
-:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. The rising-edge skew drops to 0.18 to 0.32 ps over the corners. What is left comes from the layout, where the ref gate pair stands in two slices of its own. 0.4 ps of the 1 ps budget is given to it.
+:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. The rising-edge skew dropped to 0.18 to 0.32 ps over the corners, with the ref gate pair drawn in two slices of its own. The redrawn switch draws the ref pair as the mirror image of the prev pair about the switch output (Layout of line_pair), so both paths carry the same parasitics. 0.4 ps of the 1 ps budget is given to what is left.
 :Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, vctrl = 0.6 V, every corner, extracted line_pair).
-:Status: Fixed. The row gives 0.24 ps at tt, 0.32 ps at ss_hot and 0.18 ps at ff_cold. The falling-edge skew, which sets no pulse edge, is 0.4 to 0.8 ps.
+:Status: Fixed. On the redrawn pair the row gives 0.079 ps at tt, 0.083 ps at ss_hot and 0.067 ps at ff_cold (`signoff run signoff/dll_sg13g2.toml`). The falling-edge skew, which sets no pulse edge, is 0.08 to 0.11 ps at tt and ss_hot (`signoff sim signoff/dll_sg13g2.toml cell_fast`).
 

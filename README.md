@@ -62,14 +62,14 @@ Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's
 spectral-taps cells DESCRIPTION OUT
 ```
 
-writes OUT/spice/CELL.spice, OUT/gds/CELL.gds and OUT/lef/CELL.lef for every cell of the description. A kit name that the crate does not know, a missing or garbled description and a device below the kit's minimum size are refused with an error.
+writes OUT/spice/CELL.spice, OUT/gds/CELL.gds and OUT/lef/CELL.lef for every cell of the description. The description gives W and L of every device and the finger widths of the line's row, and the crate chooses every finger count (Layout of line_pair). A kit name that the crate does not know, a missing or garbled description, a device below the kit's minimum size and a finger width off the kit's grid are refused with an error.
 
 ```
 spectral-taps characterize DESCRIPTION NETLIST... [--corner NAME]... [--vctrl VOLTS]... [--jobs N]
                            [--stages] [--starving-scale FACTOR] [--out FILE] [--run-dir FOLDER]
 ```
 
-runs benches/cell_delay.sp on netlists that define rotation_switch and delay_cell, and writes the rising and falling delay of one switch and cell pair against vctrl into FILE (build/cell_delay/cell_delay.txt by default). The corners, supplies, temperatures and model sections come from the kit description of DESCRIPTION. Without --vctrl the control window runs from 0.30 V to vdd - 0.30 V in 50 mV steps. Each corner steps down the window in its own run folders (FOLDER/CORNER/vctrl_X.XXX, each with its deck.spice, .spiceinit and ngspice.log), and --jobs corners run at once. The half period of a point is 1 ns times a power of two, at least four times the longest delay of the point before, and it is doubled until the output tap has settled, at most eight times (256 ns). --stages adds the delay of the switch and of each stage of delay_cell, through its internal nets n1, n2 and so on. --starving-scale writes a copy of the netlist with the starving devices of delay_cell scaled by FACTOR into FOLDER/netlists/ and runs that copy. A missing or garbled netlist, an ngspice error, a failed measure, a point that does not settle and a delay that is not positive (an inverting cell) end the command with an error, and no table is written.
+runs benches/cell_delay.sp on netlists that define rotation_switch and delay_cell, and writes the rising and falling delay of one switch and cell pair against vctrl into FILE (build/cell_delay/cell_delay.txt by default). The corners, supplies, temperatures and model sections come from the kit description of DESCRIPTION. Without --vctrl the control window runs from 0.30 V to vdd - 0.30 V in 50 mV steps. Each corner steps down the window in its own run folders (FOLDER/CORNER/vctrl_X.XXX, each with its deck.spice, .spiceinit and ngspice.log), and --jobs corners run at once. The half period of a point is 1 ns times a power of two, at least four times the longest delay of the point before, and it is doubled until the output tap has settled, at most eight times (256 ns). --stages adds the delay of the switch and of each stage of delay_cell, through its internal nets n1, n2 and so on. --starving-scale writes a copy of the netlist with the starving devices of delay_cell scaled by FACTOR into FOLDER/netlists/ and runs that copy. A scaled device keeps its finger count while every finger stays between 0.30 um and the row's finger width in DESCRIPTION, and otherwise takes the smallest odd count that fits. A missing or garbled netlist, an ngspice error, a failed measure, a point that does not settle and a delay that is not positive (an inverting cell) end the command with an error, and no table is written.
 
 ```
 spectral-taps deck DESCRIPTION DECK FOLDER
@@ -91,8 +91,8 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
 | src/lef/ | the LEF writer |
 | src/cells/ | the topology and floorplan of each cell |
-| designs/ | the block's description on each kit: frequency range and device sizes |
+| designs/ | the block's description on each kit: frequency range, the finger widths of the line's row and device sizes |
 | benches/ | ngspice decks for sign-off and characterization |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table, the first sizes and the characterization of the cells |
+| doc/ | design review table, the first sizes, the characterization of the cells and the layout of line_pair |

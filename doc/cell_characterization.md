@@ -6,6 +6,8 @@ The line needs the pair to reach T/8 of 600 MHz (208.3 ps) at ss_hot and T/8 of 
 
 After extraction the pair reaches every lock point from 400 to 600 MHz at every corner inside the window, and its rising and falling delays agree within 1.2 % at every lock point. The bottom of the window is met with a wide margin. At the top of the window at ss_hot the pair takes 193.8 ps, and 196.0 ps with the Metal3 link of line_pair, inside 208.3 ps but 13 to 15 ps above the 181.2 ps that the margin asks for.
 
+The window and the lock points in this report are those of the pair as first drawn, in a row of 9.405 um in which line_pair extracted to 76 devices. The pair has since been redrawn in a taller row with 30 extracted devices (Layout of line_pair), and the sign-off rows and the skew between the gates below are those of the redrawn pair. The window run was not repeated on it.
+
 ## Runs
 
 | Run | Command | Netlists | What it gives |
@@ -59,7 +61,7 @@ The two drivers differ only in the half period of the stimulus. The crate takes 
 | ss_hot | 0.78 V | at most 181.2 ps (600 MHz less 15 %) | 193.8 ps | 193.1 ps | no, 12.6 ps over |
 | ff_cold | 0.30 V | at least 359.4 ps (400 MHz plus 15 %) | 58533 ps | 56070 ps | yes |
 
-The miss at the top of the window stands on the pending list (miss:cell_delay_fast_margin) and is printed by the stretch row cell_delay_fast_margin at every sign-off run. With the Metal3 link of line_pair the same point comes to 196.0 ps in cell_fast. Most of the delay at the top of the window is not set by the starving devices any more (First sizes, What limits the short end at ss_hot), so the remaining margin must come from the parasitics of the drawn cells or from a lower top frequency at the slow corner.
+The miss at the top of the window stands on the pending list (miss:cell_delay_fast_margin) and is printed by the stretch row cell_delay_fast_margin at every sign-off run. With the Metal3 link of line_pair the same point came to 196.0 ps in cell_fast, and to 182.3 ps after the redraw. Most of the delay at the top of the window is not set by the starving devices any more (First sizes, What limits the short end at ss_hot), so the remaining margin must come from the parasitics of the drawn cells or from a lower top frequency at the slow corner.
 
 ## Lock points
 
@@ -79,7 +81,7 @@ The rising and falling delays of the pair differ by at most 1.2 % of T/8 at ever
 
 ## Ref gate against prev gate
 
-In state r cell r takes the reference through the ref gate of its switch and every other cell takes its edge through a prev gate, so a difference between the two paths stays at position 0 and survives DSC. From cell_fast at vctrl = 0.6 V, the ref path passes a rising edge 0.24 ps (tt), 0.32 ps (ss_hot) and 0.18 ps (ff_cold) sooner than the prev path, inside the 0.4 ps of the row switch_path_skew. On a falling edge, which sets no pulse edge, the difference is 0.43 to 0.82 ps. Before the switch made selt itself, with sel held from outside, the rising-edge difference was 3.1 ps at tt and 5.2 ps at ss_hot (Design review of the DSC timing front end, S6).
+In state r cell r takes the reference through the ref gate of its switch and every other cell takes its edge through a prev gate, so a difference between the two paths stays at position 0 and survives DSC. From cell_fast at vctrl = 0.6 V on the redrawn pair, whose ref gates are the mirror image of its prev gates, the rising edges through the two paths differ by 0.079 ps (tt), 0.083 ps (ss_hot) and 0.067 ps (ff_cold), inside the 0.4 ps of the row switch_path_skew, and the ref path is the later one at tt and ss_hot. On a falling edge, which sets no pulse edge, the difference is 0.08 to 0.11 ps at tt and ss_hot. As first drawn, with the ref gate pair in two slices of its own, the ref path was 0.18 to 0.32 ps sooner on a rising edge and 0.43 to 0.82 ps on a falling one. Before the switch made selt itself, with sel held from outside, the rising-edge difference was 3.1 ps at tt and 5.2 ps at ss_hot (Design review of the DSC timing front end, S6).
 
 ## Sign-off rows
 
@@ -87,11 +89,11 @@ From `signoff run signoff/dll_sg13g2.toml`, on the extracted line_pair:
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| cell_delay_fast_end | at most 208.3 ps | 118.4 ps | 196.0 ps | 76.8 ps |
-| cell_delay_fast_margin (stretch) | at most 181.2 ps | 118.4 ps | 196.0 ps (missed) | 76.8 ps |
-| cell_delay_slow_end | at least 359.4 ps | 32.0 ns | 17.6 ns | 30.5 ns |
-| switch_path_skew | at most 0.4 ps | 0.24 ps | 0.32 ps | 0.18 ps |
-| cell_rise_fall | at most 5 % | 0.8 % | 0.2 % | 1.1 % |
+| cell_delay_fast_end | at most 208.3 ps | 111.1 ps | 182.3 ps | 72.0 ps |
+| cell_delay_fast_margin (stretch) | at most 181.2 ps | 111.1 ps | 182.3 ps (missed) | 72.0 ps |
+| cell_delay_slow_end | at least 359.4 ps | 25.1 ns | 11.4 ns | 27.4 ns |
+| switch_path_skew | at most 0.4 ps | 0.079 ps | 0.083 ps | 0.067 ps |
+| cell_rise_fall | at most 5 % | 0.8 % | 2.6 % | 0.7 % |
 
 cell_delay_fast_end takes the later of the two edges. cell_delay_slow_end takes the earlier of the two edges at vctrl = 0.30 V, with the pair driven by a sharp edge, so its figures lie below those of the window run.
 

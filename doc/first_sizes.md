@@ -178,7 +178,7 @@ Every lock point lies inside the window. The closest to an end is ss_hot at 600 
 
 ## Starving width and the tt delay
 
-The drawn four-inversion cell, with starving devices at L = 0.5 um, came out 17 to 20 % slower after extraction than its schematic at tt and 0.6 V, in its earlier characterization (see Not run). If the drawn two-stage cell behaves alike, its schematic should sit near 215 ps at tt and 0.6 V. With --starving-scale, `spectral-taps characterize` writes a copy of the netlist into the netlists folder of its run folder, with the four starving widths of delay_cell multiplied by one factor, and characterizes the copy. Each finger count is kept while every finger stays between 0.30 and 2.00 um, and otherwise the smallest odd count that fits is taken.
+The drawn four-inversion cell, with starving devices at L = 0.5 um, came out 17 to 20 % slower after extraction than its schematic at tt and 0.6 V, in its earlier characterization (see Not run). If the drawn two-stage cell behaves alike, its schematic should sit near 215 ps at tt and 0.6 V. With --starving-scale, `spectral-taps characterize` writes a copy of the netlist into the netlists folder of its run folder, with the four starving widths of delay_cell multiplied by one factor, and characterizes the copy. Each finger count is kept while every finger stays between 0.30 um and the row's finger width of the description, and otherwise the smallest odd count that fits is taken. The runs of this section were made when that limit was 2.00 um, and a description whose row holds 2.00 um fingers gives them again.
 
 ```
 for f in 0.8 0.9 1.1 1.2 1.3 1.4; do build/target/release/spectral-taps characterize designs/ihp_sg13g2.toml benches/first_sizes.spice --starving-scale $f --corner tt --corner ss_hot --vctrl 0.6 --vctrl 0.78 --jobs 2 --out build/first_sizes/starving/x$f.txt --run-dir build/first_sizes/starving/x$f; done
@@ -214,7 +214,7 @@ At the bottom of the window at ff_cold, rise and fall of the trimmed cell part b
 
 ## Drawn sizes
 
-The block description (designs/ihp_sg13g2.toml) holds the sizes of the table in Sizes, except that the four starving widths are scaled by 1.12 to make up for the wiring and diffusion that extraction adds: mn_bias1 9.52 um (5 fingers), mp_bias1 15.12 um (9), mn_bias2 19.15 um (11) and mp_bias2 30.60 um (17). rotation_switch also holds a second inverter of the same size as the selb inverter (mp_buf 2.80 um in 2 fingers, mn_buf 1.40 um), which makes the gate signal selt from selb, so that the ref and prev gates are driven alike (Design review of the DSC timing front end, S6). The runs on benches/first_sizes.spice have no such inverter and hold sel ideal at vss. The factor came from one extracted run at f = 1 with the earlier driver, which gave 270.4 / 270.0 ps at tt and 0.6 V, and from the fit of the previous section. That run was not repeated, because the drawn cells now carry the factor. The delays of the drawn cells after extraction are in Characterization of rotation_switch and delay_cell.
+The block description (designs/ihp_sg13g2.toml) holds the sizes of the table in Sizes, except that the four starving widths are scaled by 1.12 to make up for the wiring and diffusion that extraction adds: mn_bias1 9.52 um, mp_bias1 15.12 um, mn_bias2 19.15 um and mp_bias2 30.60 um. The description gives W and L only, and the generator chooses the finger counts from the line's row (Layout of line_pair). rotation_switch also holds a second inverter of the same size as the selb inverter (mp_buf 2.80 um, mn_buf 1.40 um), which makes the gate signal selt from selb, so that the ref and prev gates are driven alike (Design review of the DSC timing front end, S6). The runs on benches/first_sizes.spice have no such inverter and hold sel ideal at vss. The factor came from one extracted run at f = 1 with the earlier driver, which gave 270.4 / 270.0 ps at tt and 0.6 V, and from the fit of the previous section. That run was not repeated, because the drawn cells now carry the factor. The delays of the drawn cells after extraction are in Characterization of rotation_switch and delay_cell.
 
 ## Built netlist
 
@@ -244,6 +244,8 @@ Lock points, read from the rising-edge column of the 10 mV run by linear interpo
 | ff_cold | 0.532 V, fall +3.1 % | 0.554 V, fall +3.0 % | 0.574 V, fall +2.8 % |
 
 Every lock point lies 12 to 18 mV below that of the first sizing. The closest to an end of the window is ss_hot at 600 MHz, 0.12 V below the top. The falling edge is the slower one at every lock point, by up to 3.1 %, against 1.5 % in Lock points. The drawn starving devices have the finger counts of the copy scaled by 1.1 in Starving width and the tt delay, whose edges also part more (6.6 ps at tt and 0.60 V). Over the whole window rise and fall differ by at most 4.4 % of the rising delay (ss_hot, 0.45 V).
+
+The figures of this section are those of the netlists built before the line's row was raised. With the finger counts chosen from the row (Layout of line_pair), the same schematic gives 206.4 / 209.2 ps at tt and 0.60 V and 171.9 / 167.8 ps at ss_hot and 0.78 V, and its window was not run again.
 
 ## Rotation switch
 
