@@ -105,6 +105,8 @@ struct Rules {
     gate_space: i64,
     edge: i64,
     trunk_limit: i64,
+    /// from a via on a trunk to the trunk's end
+    via_reach: i64,
 }
 
 impl Rules {
@@ -158,6 +160,7 @@ impl Rules {
             edge: kit.rule("NW.c") + grid,
             // trunks of abutting cells meet end to end
             trunk_limit: snap(m1_space.max(kit.rule("M2.b")) / 2 + grid),
+            via_reach: via_endcap.max(via / 2 + 50),
         }
     }
 
@@ -284,7 +287,7 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
         }
     }
     let limit = rules.trunk_limit;
-    let reach = rules.via_endcap.max(rules.via / 2 + 50);
+    let reach = rules.via_reach;
     let mut extents: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     for (net, xs) in &channel {
         let mut x0 = xs.iter().min().copied().unwrap_or(width / 2) - reach;
@@ -447,7 +450,7 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
             let right = positions[strip.elements.len() - 1] + rules.cont / 2 + rules.active_enclosure;
             layout.add(Rect::new("activ", left, bottom, right, top));
             if let Some(length) = strip.dummy {
-                let offset = dummy_offset(&rules, length);
+                let offset = dummy_offset(&rules, length - length / 2);
                 let (y0, y1) = match strip.kind {
                     Kind::Nmos => (bottom - rules.poly_endcap, top + rules.poly_to_active - rules.gate_space),
                     Kind::Pmos => (bottom - rules.poly_to_active + rules.gate_space, top + rules.poly_endcap),
@@ -548,10 +551,10 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
     Ok(layout)
 }
 
-/// Centre of a dummy poly line from the centre of the contact column it stands beside: as near
-/// to the gate pitch as the poly's space to the active allows.
-fn dummy_offset(rules: &Rules, length: i64) -> i64 {
-    rules.cont / 2 + rules.active_enclosure + rules.poly_to_active + (length - length / 2)
+/// Centre of a dummy poly line of the given half width from the centre of the contact column it
+/// stands beside: as near to the gate pitch as the poly's space to the active allows.
+fn dummy_offset(rules: &Rules, half: i64) -> i64 {
+    rules.cont / 2 + rules.active_enclosure + rules.poly_to_active + half
 }
 
 /// Columns and bar taps of every slice, each slice as far left as the ends of those before it allow.
@@ -559,7 +562,7 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
     let spacing = |before: Item, after: Item| match (before, after) {
         (Item::Active(_), Item::Active(_)) => rules.slice_gap,
         (Item::Active(one), Item::Dummy(other, half)) | (Item::Dummy(other, half), Item::Active(one)) if one == other => {
-            rules.cont / 2 + rules.active_enclosure + rules.poly_to_active + half
+            dummy_offset(rules, half)
         }
         (Item::Dummy(one, first), Item::Dummy(other, second)) if one == other => first + second + rules.gate_space,
         // pads of one net on neighbouring taps may share a track
@@ -567,11 +570,10 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
         (Item::Tap, Item::Active(_)) | (Item::Active(_), Item::Tap) => rules.column,
         _ => 0,
     };
-    let reach = rules.via_endcap.max(rules.via / 2 + 50);
     let margin = |item: Item| match item {
         Item::Active(_) => rules.snap((rules.stub / 2 + rules.m1_space).max(rules.edge + rules.cont / 2 + rules.active_enclosure)),
         Item::Dummy(_, half) => half + rules.gate_space / 2,
-        Item::Tap => (rules.poly_pad.max(rules.gate_pad) / 2 + rules.gate_space.max(rules.m1_space) / 2).max(reach + rules.trunk_limit),
+        Item::Tap => (rules.poly_pad.max(rules.gate_pad) / 2 + rules.gate_space.max(rules.m1_space) / 2).max(rules.via_reach + rules.trunk_limit),
     };
 
     let mut placed: Vec<(i64, Item)> = Vec::new();
@@ -617,7 +619,8 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
             ends.push((0, Item::Active(strip.kind)));
             ends.push((last, Item::Active(strip.kind)));
             if let Some(length) = strip.dummy {
-                let (offset, half) = (dummy_offset(rules, length), length - length / 2);
+                let half = length - length / 2;
+                let offset = dummy_offset(rules, half);
                 ends.push((-offset, Item::Dummy(strip.kind, half)));
                 ends.push((last + offset, Item::Dummy(strip.kind, half)));
             }
@@ -668,7 +671,7 @@ fn band(
             }
         }
     }
-    let reach = rules.via_endcap.max(rules.via / 2 + 50);
+    let reach = rules.via_reach;
     let inside = |x: i64, x0: i64, x1: i64| x - reach >= x0 && x + reach <= x1;
     if !contacts.iter().any(|&x| inside(x, x0, x1)) {
         // no contact under the band: the trunks run on to the nearest one
@@ -680,13 +683,7 @@ fn band(
         x1 = x1.max(nearest + reach);
     }
     let ties = contacts.into_iter().filter(|&x| inside(x, x0, x1)).collect();
-    let mut tracks: BTreeMap<String, usize> = packed.into_iter().map(|(net, group)| (net, 2 * group + 1)).collect();
-    if kind == Kind::Pmos {
-        // the vdd band is read from the top down
-        for track in tracks.values_mut() {
-            *track = 2 * groups - *track;
-        }
-    }
+    let tracks = packed.into_iter().map(|(net, group)| (net, 2 * group + 1)).collect();
     Ok(Band { supply: supply.to_string(), kind, nets: tracks, size: 2 * groups + 1, base: 0, extent: (x0, x1), ties })
 }
 
