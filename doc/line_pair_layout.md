@@ -53,6 +53,8 @@ The extracted netlists are those of `signoff run signoff/dll_sg13g2.toml --only 
 | delay_cell | 54 | 18 | 21.060 x 9.405 | 10.950 x 26.830 | 293.8 |
 | line_pair | 76 | 30 | 35.085 x 9.405 | 18.945 x 26.830 | 508.3 |
 
+Ten pairs in the line take about 5080 um2 at this size, against about 3300 um2 that the area budget of the block gives the line.
+
 Coupling between nets of the extracted line_pair, summed over its wiring capacitors (mid is both the switch output and the cell input, and tap is the cell output):
 
 | Nets | First pair (fF) | Redrawn pair (fF) |
