@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use anyhow::{bail, ensure, Context, Result};
-use spectral_taps::bench::delay::{self, Sweep, SETTLE};
+use spectral_taps::bench::delay::{self, Sweep, LOCK_STEPS, SETTLE};
 use spectral_taps::bench::ngspice::Ngspice;
 use spectral_taps::cells;
 use spectral_taps::design::Description;
@@ -89,7 +89,9 @@ fn kit_of(description: &Path) -> Result<Kit> {
 }
 
 fn characterize(description: &Path, args: &[&str]) -> Result<()> {
-    let kit = kit_of(description)?;
+    let block = Description::from_file(description)?;
+    let kit = Kit::by_name(&block.kit)?;
+    let lock_hz = vec![block.fref_min_hz, (block.fref_min_hz + block.fref_max_hz) / 2.0, block.fref_max_hz];
     let mut netlists = Vec::new();
     let mut corners = Vec::new();
     let mut vctrl = Vec::new();
@@ -131,7 +133,7 @@ fn characterize(description: &Path, args: &[&str]) -> Result<()> {
         netlists = delay::scaled_netlists(&netlists, factor, &run_dir.join("netlists"))?;
     }
     let ngspice = Ngspice::for_kit(&kit)?;
-    let sweep = Sweep { corners, vctrl, stages, jobs, settle: SETTLE };
+    let sweep = Sweep { corners, vctrl, stages, jobs, settle: SETTLE, lock_hz, lock_steps: LOCK_STEPS };
     let result = delay::characterize(&kit, &ngspice, &netlists, &sweep, &run_dir)?;
 
     let table = result.table();

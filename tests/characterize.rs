@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use spectral_taps::bench::delay::{characterize, Characterization, Settle, Sweep, SETTLE};
+use spectral_taps::bench::delay::{characterize, Characterization, Settle, Sweep, LOCK_STEPS, SETTLE};
 use spectral_taps::bench::ngspice::Ngspice;
 use spectral_taps::kit::Kit;
 
@@ -20,7 +20,7 @@ fn folder(name: &str) -> PathBuf {
 
 fn run(netlist: &str, vctrl: f64, settle: Settle, name: &str) -> anyhow::Result<Characterization> {
     let kit = kit();
-    let sweep = Sweep { corners: vec![kit.corner("tt").unwrap().clone()], vctrl: vec![vctrl], stages: false, jobs: 1, settle };
+    let sweep = Sweep { corners: vec![kit.corner("tt").unwrap().clone()], vctrl: vec![vctrl], stages: false, jobs: 1, settle, lock_hz: vec![400e6], lock_steps: LOCK_STEPS };
     characterize(&kit, &Ngspice::for_kit(&kit)?, &[PathBuf::from(netlist)], &sweep, &folder(name))
 }
 
@@ -47,25 +47,82 @@ fn message(error: anyhow::Error) -> String {
     format!("{error:#}")
 }
 
-// the first sizes at tt and 0.6 V gave 249.0 / 251.8 ps from the earlier Python driver
-// (First sizes of rotation_switch and delay_cell on SG13G2, Simulated check at tt)
+/// A deck of tests/cases run by itself at tt, half period 1 ns, on the given netlist.
+fn by_hand(deck: &str, netlist: &Path, vctrl: f64, name: &str) -> (f64, f64) {
+    let kit = kit();
+    let ngspice = Ngspice::for_kit(&kit).unwrap();
+    let body = std::fs::read_to_string(deck).unwrap();
+    let (title, body) = body.split_once('\n').unwrap();
+    let text = format!(
+        "{title}\n{}.temp 27\n.include {}\n.param vsupply=1.2 vctrl={vctrl} start=0.1n half=1n stop=2.12n\n{body}",
+        ngspice.models("mos_tt"),
+        std::path::absolute(netlist).unwrap().display()
+    );
+    let output = ngspice.run(&folder(name), &text).unwrap();
+    (output.value("delay_rise").unwrap(), output.value("delay_fall").unwrap())
+}
+
+// the first sizes at tt and 0.6 V, with ideal bias and ref held, gave 249.0 / 251.8 ps from the
+// earlier Python driver (First sizes of rotation_switch and delay_cell on SG13G2, Simulated check at tt)
 #[test]
-fn first_sizes_give_the_recorded_delay() {
-    let result = run("benches/first_sizes.spice", 0.6, SETTLE, "first_sizes").unwrap();
+fn deck_by_hand_gives_the_recorded_delay() {
+    let (rise, fall) = by_hand("tests/cases/pair_ideal_bias.sp", Path::new("benches/first_sizes.spice"), 0.6, "ideal_bias");
+    assert!((rise * 1e12 - 249.0).abs() < 0.1, "{rise}");
+    assert!((fall * 1e12 - 251.8).abs() < 0.1, "{fall}");
+}
+
+// vctrl = 0.5 V maps onto vbn = 0.6 V at tt
+#[test]
+fn characterization_agrees_with_a_deck_by_hand() {
+    let result = run("benches/first_sizes.spice", 0.5, SETTLE, "first_sizes").unwrap();
     let point = &result.corners[0].points[0];
-    assert!((point.rise_s * 1e12 - 249.0).abs() < 0.1, "{}", point.rise_s);
-    assert!((point.fall_s * 1e12 - 251.8).abs() < 0.1, "{}", point.fall_s);
-    assert_eq!(result.transistors, 46);
+    let (rise, fall) = by_hand("tests/cases/pair_planned_bias.sp", Path::new("benches/first_sizes.spice"), 0.5, "planned_bias");
+    assert!((point.rise_s - rise).abs() < 0.1e-12, "{} against {rise}", point.rise_s);
+    assert!((point.fall_s - fall).abs() < 0.1e-12, "{} against {fall}", point.fall_s);
+    assert_eq!(result.transistors, 66);
     assert_eq!(point.half_s, 1e-9);
 }
 
-// factor 1.1 gave 229.2 / 235.8 ps from the earlier scaling script (First sizes, Starving width and the tt delay)
+fn lock_run(steps: usize, name: &str) -> anyhow::Result<Characterization> {
+    let kit = kit();
+    let corners = vec![kit.corner("tt").unwrap().clone()];
+    let sweep = Sweep { corners, vctrl: vec![0.45, 0.5, 0.55], stages: false, jobs: 1, settle: SETTLE, lock_hz: vec![400e6], lock_steps: steps };
+    characterize(&kit, &Ngspice::for_kit(&kit)?, &[PathBuf::from("benches/first_sizes.spice")], &sweep, &folder(name))
+}
+
+// from the points at 0.45 and 0.50 V one secant step leaves the delay 3 % off T/8, two come within 0.5 %
+#[test]
+fn lock_point_one_step_short_fails() {
+    let error = message(lock_run(1, "lock_short").unwrap_err());
+    assert!(error.contains("still") && error.contains("after 1 secant steps"), "{error}");
+    assert!(lock_run(2, "lock_enough").is_ok());
+}
+
+// the lock point and its gain against the deck by hand at that vctrl and 2 mV either side
+#[test]
+fn lock_point_agrees_with_a_deck_by_hand() {
+    let kit = kit();
+    let result = lock_run(LOCK_STEPS, "lock").unwrap();
+    let lock = result.corners[0].locks[0].1.unwrap();
+    let netlist = Path::new("benches/first_sizes.spice");
+    let (rise, _) = by_hand("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl, "lock_at");
+    assert!((rise / 312.5e-12 - 1.0).abs() < 0.005, "{rise} at {}", lock.vctrl);
+    let (slow, _) = by_hand("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl - 0.002, "lock_below");
+    let (fast, _) = by_hand("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl + 0.002, "lock_above");
+    let gain = (slow - fast) / 0.004;
+    assert!((lock.gain_s_per_v / gain - 1.0).abs() < 0.05, "{} against {gain}", lock.gain_s_per_v);
+}
+
+// factor 1.1 gave 229.2 / 235.8 ps at 0.6 V from the earlier scaling script (First sizes, Starving
+// width and the tt delay), here on the netlist that the crate scaled
 #[test]
 fn scaled_starving_devices_give_the_recorded_delay() {
-    let (output, out) = command("scaled", "benches/first_sizes.spice", &["--starving-scale", "1.1"]);
+    let (output, _) = command("scaled", "benches/first_sizes.spice", &["--starving-scale", "1.1"]);
     assert!(output.status.success(), "{}", stderr(&output));
-    let table = std::fs::read_to_string(out).unwrap();
-    assert!(table.contains("   0.600    229.2    235.8"), "{table}");
+    let scaled = Path::new("build/tests/characterize/scaled/runs/netlists/first_sizes.spice");
+    let (rise, fall) = by_hand("tests/cases/pair_ideal_bias.sp", scaled, 0.6, "scaled_by_hand");
+    assert!((rise * 1e12 - 229.2).abs() < 0.1, "{rise}");
+    assert!((fall * 1e12 - 235.8).abs() < 0.1, "{fall}");
 }
 
 fn refused_without_a_table(name: &str, netlist: &str, expected: &str) {
@@ -100,14 +157,14 @@ fn cell_that_never_settles_fails() {
     refused("tests/cases/stuck_delay_cell.spice", 0.6, SETTLE, "stuck", "did not settle within a half period of 256 ns");
 }
 
-// at tt and 0.40 V the first sizes settle with a half period of 16 ns, four doublings of 1 ns
+// at tt and 0.35 V the first sizes settle with a half period of 32 ns, five doublings of 1 ns
 #[test]
 fn settle_limit_one_doubling_short_fails() {
-    let short = Settle { first_half_s: 1e-9, doublings: 3 };
-    refused("benches/first_sizes.spice", 0.4, short, "short", "did not settle within a half period of 8 ns");
-    let enough = Settle { first_half_s: 1e-9, doublings: 4 };
-    let result = run("benches/first_sizes.spice", 0.4, enough, "enough").unwrap();
-    assert_eq!(result.corners[0].points[0].half_s, 16e-9);
+    let short = Settle { first_half_s: 1e-9, doublings: 4 };
+    refused("benches/first_sizes.spice", 0.35, short, "short", "did not settle within a half period of 16 ns");
+    let enough = Settle { first_half_s: 1e-9, doublings: 5 };
+    let result = run("benches/first_sizes.spice", 0.35, enough, "enough").unwrap();
+    assert_eq!(result.corners[0].points[0].half_s, 32e-9);
 }
 
 #[test]

@@ -16,7 +16,8 @@ pub const WINDOW_MARGIN_V: f64 = 0.30;
 pub const VCTRL_STEP_V: f64 = 0.05;
 const START_S: f64 = 0.1e-9;
 const TAIL_S: f64 = 20e-12;
-const BUFFER_TRANSISTORS: usize = 4;
+// four feedback buffers and the select gate
+const OTHER_TRANSISTORS: usize = 10;
 
 /// The half periods that one point may try: the first, doubled at most `doublings` times.
 #[derive(Debug, Clone, Copy)]
@@ -47,6 +48,9 @@ pub struct Sweep {
     pub stages: bool,
     pub jobs: usize,
     pub settle: Settle,
+    /// Reference frequencies whose lock points the table gives.
+    pub lock_hz: Vec<f64>,
+    pub lock_steps: usize,
 }
 
 #[derive(Debug, Clone)]
@@ -65,6 +69,8 @@ pub struct Point {
 pub struct CornerRun {
     pub corner: Corner,
     pub points: Vec<Point>,
+    /// per reference frequency, None where the points run do not bracket T/8
+    pub locks: Vec<(f64, Option<Lock>)>,
 }
 
 #[derive(Debug, Clone)]
@@ -73,6 +79,34 @@ pub struct Characterization {
     pub transistors: usize,
     pub stage_names: Vec<String>,
     pub corners: Vec<CornerRun>,
+}
+
+/// Secant steps that refine a lock point, and how close to T/8 the last one must come.
+pub const LOCK_STEPS: usize = 3;
+const LOCK_TOLERANCE: f64 = 0.005;
+
+/// Where the rising delay of the pair equals T/8, and the delay gain there.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Lock {
+    pub vctrl: f64,
+    /// magnitude of d(delay)/d(vctrl)
+    pub gain_s_per_v: f64,
+}
+
+/// The vctrl where the delay reaches the target and the gain there, from two (vctrl, delay)
+/// points, taking the delay as exponential in vctrl between them.
+fn estimate(a: (f64, f64), b: (f64, f64), target_s: f64) -> Lock {
+    let slope = (b.1.ln() - a.1.ln()) / (b.0 - a.0);
+    Lock { vctrl: b.0 - (b.1 / target_s).ln() / slope, gain_s_per_v: (target_s * slope).abs() }
+}
+
+/// Neighbouring points whose rising delays lie on either side of the target.
+fn bracket(points: &[Point], target_s: f64) -> Option<(&Point, &Point)> {
+    points.windows(2).find_map(|pair| {
+        let (low, high) = (&pair[0], &pair[1]);
+        let across = (low.rise_s - target_s) * (high.rise_s - target_s) <= 0.0;
+        (across && low.rise_s > 0.0 && high.rise_s > 0.0 && low.rise_s != high.rise_s).then_some((low, high))
+    })
 }
 
 #[derive(Debug, Clone)]
@@ -183,11 +217,12 @@ struct Job<'a> {
     netlists: &'a [PathBuf],
     stages: &'a [Stage],
     settle: Settle,
+    lock_steps: usize,
     run_root: &'a Path,
 }
 
 impl Job<'_> {
-    fn corner(&self, corner: &Corner, points: &[f64]) -> Result<Vec<Point>> {
+    fn corner(&self, corner: &Corner, points: &[f64], lock_hz: &[f64]) -> Result<CornerRun> {
         let mut order = points.to_vec();
         order.sort_by(|a, b| b.total_cmp(a));
         order.dedup();
@@ -196,57 +231,91 @@ impl Job<'_> {
         let mut longest = 0.0_f64;
         for vctrl in order {
             let folder = self.run_root.join(&corner.name).join(format!("vctrl_{vctrl:.3}"));
-            let mut step = self.settle.first_step(longest);
-            let (output, half) = loop {
-                let half = self.settle.half(step);
-                let deck = deck(self.ngspice, corner, self.netlists, vctrl, half, self.stages);
-                let output = self.ngspice.run(&folder, &deck).with_context(|| format!("{} vctrl={vctrl}", corner.name))?;
-                if settled(&output, corner.vdd) {
-                    break (output, half);
-                }
-                if step >= self.settle.doublings {
-                    bail!(
-                        "{} vctrl={vctrl}: tap1 did not settle within a half period of {:.0} ns ({} doublings), see {}",
-                        corner.name,
-                        half * 1e9,
-                        self.settle.doublings,
-                        output.log().display()
-                    );
-                }
-                step += 1;
-            };
-
-            let rise = output.value("delay_rise")?;
-            let fall = output.value("delay_fall")?;
-            if !follows(rise, fall) {
-                bail!("{} vctrl={vctrl}: delay not positive, so tap1 does not follow tap0 (an inverting cell?)", corner.name);
-            }
-            let mut stages = Vec::new();
-            for stage in self.stages {
-                let rise = output.value(&format!("{}_rise", stage.name)).with_context(|| format!("{} vctrl={vctrl}", corner.name))?;
-                let fall = output.value(&format!("{}_fall", stage.name)).with_context(|| format!("{} vctrl={vctrl}", corner.name))?;
-                stages.push((rise, fall));
-            }
-            eprintln!(
-                "characterize: {} vctrl {vctrl:.3} V: {:.1} / {:.1} ps (half period {:.0} ns)",
-                corner.name,
-                rise * 1e12,
-                fall * 1e12,
-                half * 1e9
-            );
-            longest = next_longest(longest, rise, fall);
-            done.push(Point {
-                vctrl,
-                rise_s: rise,
-                fall_s: fall,
-                stages,
-                half_s: half,
-                simulated_s: START_S + 2.0 * half + TAIL_S,
-                analysis_s: output.analysis_s,
-            });
+            let point = self.point(corner, vctrl, longest, &folder)?;
+            longest = next_longest(longest, point.rise_s, point.fall_s);
+            done.push(point);
         }
         done.sort_by(|a, b| a.vctrl.total_cmp(&b.vctrl));
-        Ok(done)
+
+        let mut locks = Vec::new();
+        for &hz in lock_hz {
+            locks.push((hz, self.lock(corner, &done, hz)?));
+        }
+        Ok(CornerRun { corner: corner.clone(), points: done, locks })
+    }
+
+    /// Secant steps on the logarithm of the rising delay from the two points that bracket T/8.
+    fn lock(&self, corner: &Corner, points: &[Point], hz: f64) -> Result<Option<Lock>> {
+        let target = 1.0 / (8.0 * hz);
+        let Some(start) = bracket(points, target) else { return Ok(None) };
+        let mut a = (start.0.vctrl, start.0.rise_s);
+        let mut b = (start.1.vctrl, start.1.rise_s);
+        for step in 0..self.lock_steps {
+            let vctrl = estimate(a, b, target).vctrl;
+            let folder = self.run_root.join(&corner.name).join(format!("lock_{:.0}MHz_{step}", hz / 1e6));
+            let point = self.point(corner, vctrl, a.1.max(b.1), &folder)?;
+            (a, b) = (b, (vctrl, point.rise_s));
+        }
+        let off = b.1 / target - 1.0;
+        ensure!(
+            off.abs() < LOCK_TOLERANCE,
+            "{} lock at {:.0} MHz: the rising delay is still {:.2} % from T/8 after {} secant steps",
+            corner.name,
+            hz / 1e6,
+            off * 100.0,
+            self.lock_steps
+        );
+        Ok(Some(estimate(a, b, target)))
+    }
+
+    fn point(&self, corner: &Corner, vctrl: f64, longest: f64, folder: &Path) -> Result<Point> {
+        let mut step = self.settle.first_step(longest);
+        let (output, half) = loop {
+            let half = self.settle.half(step);
+            let deck = deck(self.ngspice, corner, self.netlists, vctrl, half, self.stages);
+            let output = self.ngspice.run(folder, &deck).with_context(|| format!("{} vctrl={vctrl}", corner.name))?;
+            if settled(&output, corner.vdd) {
+                break (output, half);
+            }
+            if step >= self.settle.doublings {
+                bail!(
+                    "{} vctrl={vctrl}: tap1 did not settle within a half period of {:.0} ns ({} doublings), see {}",
+                    corner.name,
+                    half * 1e9,
+                    self.settle.doublings,
+                    output.log().display()
+                );
+            }
+            step += 1;
+        };
+
+        let rise = output.value("delay_rise")?;
+        let fall = output.value("delay_fall")?;
+        if !follows(rise, fall) {
+            bail!("{} vctrl={vctrl}: delay not positive, so tap1 does not follow tap0 (an inverting cell?)", corner.name);
+        }
+        let mut stages = Vec::new();
+        for stage in self.stages {
+            let rise = output.value(&format!("{}_rise", stage.name)).with_context(|| format!("{} vctrl={vctrl}", corner.name))?;
+            let fall = output.value(&format!("{}_fall", stage.name)).with_context(|| format!("{} vctrl={vctrl}", corner.name))?;
+            stages.push((rise, fall));
+        }
+        eprintln!(
+            "characterize: {} vctrl {vctrl:.4} V: {:.1} / {:.1} ps (half period {:.0} ns)",
+            corner.name,
+            rise * 1e12,
+            fall * 1e12,
+            half * 1e9
+        );
+        Ok(Point {
+            vctrl,
+            rise_s: rise,
+            fall_s: fall,
+            stages,
+            half_s: half,
+            simulated_s: START_S + 2.0 * half + TAIL_S,
+            analysis_s: output.analysis_s,
+        })
     }
 }
 
@@ -269,8 +338,8 @@ pub fn characterize(kit: &Kit, ngspice: &Ngspice, netlists: &[PathBuf], sweep: &
         .map(|path| path.canonicalize().with_context(|| format!("cannot find netlist {}", path.display())))
         .collect::<Result<_>>()?;
 
-    let job = Job { ngspice, netlists: &netlists, stages: &stages, settle: sweep.settle, run_root };
-    let results: Vec<Mutex<Option<Result<Vec<Point>>>>> = sweep.corners.iter().map(|_| Mutex::new(None)).collect();
+    let job = Job { ngspice, netlists: &netlists, stages: &stages, settle: sweep.settle, lock_steps: sweep.lock_steps, run_root };
+    let results: Vec<Mutex<Option<Result<CornerRun>>>> = sweep.corners.iter().map(|_| Mutex::new(None)).collect();
     let next = AtomicUsize::new(0);
     std::thread::scope(|scope| {
         for _ in 0..sweep.jobs.clamp(1, sweep.corners.len()) {
@@ -278,20 +347,19 @@ pub fn characterize(kit: &Kit, ngspice: &Ngspice, netlists: &[PathBuf], sweep: &
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some(corner) = sweep.corners.get(index) else { break };
                 let points = if sweep.vctrl.is_empty() { window(corner.vdd) } else { sweep.vctrl.clone() };
-                let result = job.corner(corner, &points);
+                let result = job.corner(corner, &points, &sweep.lock_hz);
                 *results[index].lock().unwrap() = Some(result);
             });
         }
     });
 
     let mut corners = Vec::new();
-    for (corner, result) in sweep.corners.iter().zip(results) {
-        let points = result.into_inner().unwrap().context("a corner was not run")??;
-        corners.push(CornerRun { corner: corner.clone(), points });
+    for result in results {
+        corners.push(result.into_inner().unwrap().context("a corner was not run")??);
     }
     Ok(Characterization {
         netlists,
-        transistors: 3 * pair + BUFFER_TRANSISTORS,
+        transistors: 4 * pair + OTHER_TRANSISTORS,
         stage_names: stages.into_iter().map(|stage| stage.name).collect(),
         corners,
     })
@@ -324,7 +392,7 @@ impl Characterization {
     pub fn table(&self) -> String {
         let sources: Vec<String> = self.netlists.iter().map(|path| relative(path)).collect();
         let mut text = format!(
-            "cells: {}\ndelay from the switch input at vdd/2 to the cell output at vdd/2, prev input selected\n",
+            "cells: {}\ndelay from the switch input at vdd/2 to the cell output at vdd/2, prev input selected, ref toggling\nagainst it, biases from vctrl through the planned bias_gen transfer and its 2 kOhm\n",
             sources.join(", ")
         );
         for run in &self.corners {
@@ -345,6 +413,20 @@ impl Characterization {
                     rise - fall,
                     point.simulated_s * 1e9
                 );
+            }
+            for (hz, lock) in &run.locks {
+                let target = 1.0 / (8.0 * hz);
+                let _ = match lock {
+                    Some(lock) => writeln!(
+                        text,
+                        "lock at {:.0} MHz ({:.1} ps): vctrl {:.4} V, delay gain {:.2} ps/mV",
+                        hz / 1e6,
+                        target * 1e12,
+                        lock.vctrl,
+                        lock.gain_s_per_v * 1e9
+                    ),
+                    None => writeln!(text, "lock at {:.0} MHz ({:.1} ps): outside the points run", hz / 1e6, target * 1e12),
+                };
             }
             if !self.stage_names.is_empty() {
                 let _ = write!(text, "\nstage delays of {} in ps, rise / fall of the cell input\n{:>8}", corner.name, "vctrl_v");
@@ -374,6 +456,57 @@ fn relative(path: &Path) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn points(list: &[(f64, f64)]) -> Vec<Point> {
+        list.iter()
+            .map(|&(vctrl, rise_ps)| Point {
+                vctrl,
+                rise_s: rise_ps * 1e-12,
+                fall_s: rise_ps * 1e-12,
+                stages: Vec::new(),
+                half_s: 1e-9,
+                simulated_s: 2e-9,
+                analysis_s: None,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn lock_estimate_by_hand() {
+        // ln(300/250) / ln(300/200) of the 50 mV step, and 250 ps times ln(1.5) / 50 mV
+        let lock = estimate((0.55, 300e-12), (0.60, 200e-12), 250e-12);
+        assert!((lock.vctrl - 0.572483).abs() < 1e-6, "{lock:?}");
+        assert!((lock.gain_s_per_v * 1e9 - 2.02733).abs() < 1e-4, "{lock:?}");
+        let swapped = estimate((0.60, 200e-12), (0.55, 300e-12), 250e-12);
+        assert!((swapped.vctrl - lock.vctrl).abs() < 1e-9 && (swapped.gain_s_per_v - lock.gain_s_per_v).abs() < 1e-15);
+    }
+
+    #[test]
+    fn bracket_takes_the_ends_of_its_interval() {
+        let sweep = points(&[(0.50, 400.0), (0.55, 300.0), (0.60, 200.0)]);
+        assert_eq!(bracket(&sweep, 250e-12).map(|(a, b)| (a.vctrl, b.vctrl)), Some((0.55, 0.60)));
+        assert_eq!(bracket(&sweep, 350e-12).map(|(a, b)| (a.vctrl, b.vctrl)), Some((0.50, 0.55)));
+        assert!(bracket(&sweep, 200e-12).is_some());
+        assert!(bracket(&sweep, 400e-12).is_some());
+        assert!(bracket(&sweep, 199.9e-12).is_none());
+        assert!(bracket(&sweep, 400.1e-12).is_none());
+    }
+
+    #[test]
+    fn bracket_in_either_sense() {
+        let rising = points(&[(0.55, 200.0), (0.60, 300.0)]);
+        assert!(bracket(&rising, 250e-12).is_some());
+        let falling = points(&[(0.55, 300.0), (0.60, 200.0)]);
+        assert!(bracket(&falling, 250e-12).is_some());
+    }
+
+    #[test]
+    fn bracket_needs_two_points_and_delays() {
+        assert!(bracket(&points(&[(0.55, 250.0)]), 250e-12).is_none());
+        assert!(bracket(&points(&[]), 250e-12).is_none());
+        assert!(bracket(&points(&[(0.55, 0.0), (0.60, 200.0)]), 100e-12).is_none());
+        assert!(bracket(&points(&[(0.55, 250.0), (0.60, 250.0)]), 250e-12).is_none());
+    }
 
     #[test]
     fn window_ends_at_the_top() {

@@ -143,7 +143,10 @@ mod tests {
         let kit = Kit::by_name("ihp-sg13g2").unwrap();
         assert_eq!(kit.rule("Cnt.a"), 160);
         assert_eq!(kit.devices.nmos.model, "sg13_lv_nmos");
-        assert_eq!(kit.corners.len(), 3);
+        let names: Vec<&str> = kit.corners.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["tt", "ss_hot", "ff_cold", "ss_cold"]);
+        let cold = kit.corner("ss_cold").unwrap();
+        assert_eq!((cold.section.as_str(), cold.vdd, cold.temp), ("mos_ss", 1.08, -40.0));
     }
 
     #[test]
