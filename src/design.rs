@@ -13,6 +13,9 @@ pub struct Description {
     pub fref_min_hz: f64,
     pub fref_max_hz: f64,
     pub cells: BTreeMap<String, BTreeMap<String, Size>>,
+    /// Most devices that extraction may give each cell, one per finger.
+    #[serde(default)]
+    pub device_budget: BTreeMap<String, usize>,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize)]
@@ -49,6 +52,11 @@ impl Description {
                 }
             }
         }
+        for (cell, budget) in &description.device_budget {
+            if *budget == 0 {
+                bail!("the device budget of {cell} must be at least 1");
+            }
+        }
         Ok(description)
     }
 
@@ -59,5 +67,9 @@ impl Description {
             .get(device)
             .copied()
             .with_context(|| format!("the description has no size for {cell}.{device}"))
+    }
+
+    pub fn device_budget(&self, cell: &str) -> Result<usize> {
+        self.device_budget.get(cell).copied().with_context(|| format!("the description has no device budget for {cell}"))
     }
 }

@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 use anyhow::{bail, ensure, Context, Result};
 use spectral_taps::bench::delay::{self, Sweep, SETTLE};
+use spectral_taps::bench::devices;
 use spectral_taps::bench::ngspice::Ngspice;
 use spectral_taps::cells;
 use spectral_taps::design::Description;
@@ -17,7 +18,9 @@ const USAGE: &str = "usage:
                              [--stages] [--starving-scale FACTOR] [--out FILE] [--run-dir FOLDER]
       delay of rotation_switch plus delay_cell against vctrl at the corners of the description's kit
   spectral-taps deck DESCRIPTION DECK FOLDER
-      runs one ngspice deck in FOLDER with the models of the description's kit and prints its values";
+      runs one ngspice deck in FOLDER with the models of the description's kit and prints its values
+  spectral-taps devices DESCRIPTION NETLIST CELL
+      counts the devices of subcircuit CELL in an extracted netlist against the cell's budget";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -35,6 +38,7 @@ fn run(args: &[String]) -> Result<()> {
         ["cells", description, out] => write_cells(Path::new(description), Path::new(out)),
         ["characterize", description, rest @ ..] => characterize(Path::new(description), rest),
         ["deck", description, deck, folder] => run_deck(Path::new(description), Path::new(deck), Path::new(folder)),
+        ["devices", description, netlist, cell] => count_devices(Path::new(description), Path::new(netlist), cell),
         ["help"] | ["--help"] => {
             println!("{USAGE}");
             Ok(())
@@ -157,5 +161,11 @@ fn run_deck(description: &Path, deck: &Path, folder: &Path) -> Result<()> {
     for (name, value) in &output.values {
         println!("{name} = {value:e}");
     }
+    Ok(())
+}
+
+fn count_devices(description: &Path, netlist: &Path, cell: &str) -> Result<()> {
+    let count = devices::extracted_devices(&Description::from_file(description)?, netlist, cell)?;
+    println!("extracted_devices = {count}");
     Ok(())
 }

@@ -1,2 +1,3 @@
 pub mod delay;
+pub mod devices;
 pub mod ngspice;

@@ -1,0 +1,9 @@
+kit = "ihp-sg13g2"
+taps = 8
+fref_min_hz = 400e6
+fref_max_hz = 600e6
+
+[cells]
+
+[device_budget]
+line_pair = 30

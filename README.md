@@ -77,6 +77,12 @@ spectral-taps deck DESCRIPTION DECK FOLDER
 
 runs one ngspice deck in FOLDER with the kit's model path and OSDI libraries, one thread and a fixed seed, and prints every value that the deck printed as "name = number". An ngspice error or a failed measure is an error.
 
+```
+spectral-taps devices DESCRIPTION NETLIST CELL
+```
+
+counts the devices of subcircuit CELL in a flat netlist, such as the one that signoff extracts with Magic (one device per finger), and prints "extracted_devices = N". The limit is the cell's entry in the [device_budget] table of the description, and the sign-off row pair_devices runs the command on the extracted line_pair. A missing, empty or garbled netlist, a netlist without CELL, a cell without devices or without a budget, a device line of another model than the kit's two MOS models (a subcircuit instance, for example) and a count over the budget end the command with an error, and nothing is printed on stdout.
+
 ## Layout crates
 
 GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
@@ -87,11 +93,11 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 |---|---|
 | src/kit/ | kit descriptions: devices, layers, the design rules used by the generators under their names in the kit's layout rules, corners, model sections and OSDI libraries |
 | src/netlist/ | circuits, the SPICE writer, a reader of SPICE subcircuits and a switch-level evaluator used by the tests |
-| src/bench/ | the ngspice runner and the delay characterization |
+| src/bench/ | the ngspice runner, the delay characterization and the count of extracted devices |
 | src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
 | src/lef/ | the LEF writer |
 | src/cells/ | the topology and floorplan of each cell |
-| designs/ | the block's description on each kit: frequency range and device sizes |
+| designs/ | the block's description on each kit: frequency range, device sizes and the budget of extracted devices per cell |
 | benches/ | ngspice decks for sign-off and characterization |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
