@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), and three cases that the first simulations of the cells brought up (S4 to S6). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, and S4 to S6 from ngspice runs. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch and delay_cell are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
+This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), three cases that the first simulations of the cells brought up (S4 to S6), and the three findings of the second review round that the cell benches cover (R17 to R19). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, and S4 to S6 from ngspice runs. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch and delay_cell are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - S1
      - The first cell order starves each edge through one device type only.
      - serious
-     - fixed
+     - fixed in the cell, row missed at ss_cold
      - cell_rise_fall row in signoff, delay_cell characterization
    * - S2
      - Holding the pump in mc_taps hides its switching disturbance of vctrl.
@@ -95,8 +95,23 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - S6
      - The ref gate of the switch passed a rising edge 3 ps later than the prev gate.
      - serious
-     - fixed
+     - fixed for the gates, row missed
      - switch_path_skew row in signoff
+   * - R17
+     - The ref edge couples into switches that do not select it, and no bench toggled ref.
+     - serious
+     - open
+     - prev_delay_live_ref and switch_path_skew rows in signoff
+   * - R18
+     - Tap edges couple into the bias lines, which the benches drove from ideal sources.
+     - moderate
+     - open
+     - cell rows in signoff, lock and mc_taps benches
+   * - R19
+     - At ss, 1.08 V and -40 C the pair missed T/8 of 600 MHz at the top of the window.
+     - serious
+     - fixed in the cell, margin missed
+     - cell rows in signoff at ss_cold
 
 R1. The delay cell inverts
 --------------------------
@@ -128,7 +143,7 @@ R4. Control-voltage headroom
 :Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
 :Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
 :Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
-:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at every corner with an ideal bias (vbn = vctrl, vbp = vdd - vctrl). At vctrl = vdd - 0.3 V and ss_hot the pair takes 196.0 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) but not inside the 181.2 ps that the 15 % sizing margin asks for (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 17.5 ns at every corner (row cell_delay_slow_end, at least 359.4 ps). The window holds only until the transfer of bias_gen from vctrl to vbn and vbp is measured.
+:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at tt, ss_hot, ff_cold and ss_cold through the transfer planned for bias_gen and its 2 kOhm output. At vctrl = vdd - 0.3 V the pair takes 73.5 to 187.2 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) at every corner, and inside the 181.2 ps of the 15 % sizing margin except at ss_cold (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 23.2 ns (row cell_delay_slow_end, at least 359.4 ps), and the lock point of 400 MHz lies at 0.466 to 0.546 V. The window holds until bias_gen itself is built and measured.
 
 R5. Charge sharing in the pump
 ------------------------------
@@ -191,8 +206,8 @@ S1. Rise and fall delay of the delay cell
 
 :Failing case: In the order first chosen for the cell (starved, restoring, starved, restoring), a rising input makes both starved outputs fall, so both slow transitions are limited by the NMOS starving device. A falling input sees two PMOS-limited transitions. The loop sets only the rising delay. If falling edges are 20 % slower, then in state 0 at lock tap[7] falls at 0.70T and tap[0] at 0.65T. p[7] fires a second time from 0.65T to 0.70T, inside p[4] (0.625T to 0.75T), and two mixer switches conduct together. In the same first-order model the second pulse appears once the falling delay exceeds the rising delay by about 1/7 (14 %), and a little earlier with the dead time of pulse_gen.
 :Fix: The two starved stages stand next to each other, so every edge passes one NMOS-starved and one PMOS-starved transition and the rising and falling delays track each other. With S4 the restoring stages are gone and the cell is two starved inverters.
-:Covered by: The row cell_rise_fall of the project's configuration, which signoff runs on the extracted switch and cell at every corner (falling against rising delay at vctrl = 0.6 V, at most 5 %), and the characterization over the whole window.
-:Status: Fixed. The row gives 0.2 to 1.1 % over the three corners, and the lock points of the extracted pair lie within 1.5 %.
+:Covered by: The row cell_rise_fall of the project's configuration, which signoff runs on the extracted line_pair at every corner (falling against rising delay with ref live, the larger of the 400 MHz lock point and the top of the window, at most 5 %), and the characterization over the whole window.
+:Status: Fixed in the cell. With ideal bias and ref at vss the row gave 0.2 to 1.1 % at vctrl = 0.6 V. With ref live the opposite ref edge slows the rising edge more than the falling one, and the row gives 0.5 to 5.9 %. It misses at ss_cold at the top of the window (5.9 %, and 2.9 % with ref quiet), see R17.
 
 S2. Pump switching during the state sweep
 -----------------------------------------
@@ -216,7 +231,7 @@ S4. Four inversions at ss_hot
 :Failing case: With the cell ordered starved, starved, restoring, restoring and the transmission-gate switch in front, the pair took 280.0 ps (rise) and 272.6 ps (fall) at ss_hot with vctrl = 0.78 V, and still 265.7 ps with vctrl at the rail, in the schematic. T/8 of 600 MHz is 208.3 ps, and 181.2 ps with the 15 % sizing margin. Every stage took 50 to 75 ps at 1.08 V and 125 C, and the restoring inverters, driven by slow starved ramps, about 60 ps each, so no sizing of that cell reached 600 MHz or even 500 MHz at ss_hot. The lock_600 row would have failed at ss_hot.
 :Fix: The restoring inverters are removed, and the cell is two current-starved inverters. It still does not invert, and every edge still passes one NMOS-starved and one PMOS-starved transition. Its taps carry starved edges, so ref_driver becomes a starved inverter sized as stage 2, and the feedback buffers and pulse_gen take slow edges at their inputs.
 :Covered by: The rows cell_delay_fast_end (at most 208.3 ps, binding) and cell_delay_fast_margin (at most 181.2 ps, stretch) of the project's configuration, on the extracted switch and cell at every corner.
-:Status: Fixed for 600 MHz. After extraction line_pair takes 196.0 ps at ss_hot and 0.78 V, so the margin of 15 % is missed by 14.8 ps and stands on the pending list as a miss.
+:Status: Fixed for 600 MHz. With ideal bias line_pair took 196.0 ps at ss_hot and 0.78 V. Through the planned bias_gen transfer it takes 177.5 ps at ss_hot and 187.2 ps at ss_cold, so the margin of 15 % is met at ss_hot and missed by 6.0 ps at ss_cold, where it stands on the pending list as a miss.
 
 S5. Delay gain between lock points
 ----------------------------------
@@ -231,6 +246,29 @@ S6. Skew between the gates of the switch
 
 :Failing case: In state r the reference reaches cell r through the ref gate of its switch, and every other cell takes its edge through a prev gate, so any difference between the two paths stays at position 0 in every state and survives DSC. With sel driven from outside and selb from the cell's inverter, the extracted ref path passed a rising edge 3.1 ps later than the prev path at tt and 5.2 ps later at ss_hot, with vctrl = 0.6 V (falling edge 3.6 and 5.4 ps earlier). The gate that an inverter holds moves with the channel charge of the switch, and the one held from outside does not, so the two paths see different gate drive. The whole budget of position-tied errors is 1 ps at 400 MHz (R3).
 :Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. The rising-edge skew drops to 0.18 to 0.32 ps over the corners. What is left comes from the layout, where the ref gate pair stands in two slices of its own. 0.4 ps of the 1 ps budget is given to it.
-:Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, vctrl = 0.6 V, every corner, extracted line_pair).
-:Status: Fixed. The row gives 0.24 ps at tt, 0.32 ps at ss_hot and 0.18 ps at ff_cold. The falling-edge skew, which sets no pulse edge, is 0.4 to 0.8 ps.
+:Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, at the 400 MHz lock point, every corner, extracted line_pair).
+:Status: Fixed for the gates, which differ by 0.24 to 0.32 ps at vctrl = 0.6 V and by 0.25 to 0.27 ps at the 400 MHz lock point at tt and ss_cold with the unselected input static. The row now measures the ref path with its unselected prev input switching and the biases behind the planned 2 kOhm, and gives 0.56 to 8.7 ps, so it misses at every corner (R17, R18).
 
+R17. Reference coupling into unselected switches
+------------------------------------------------
+
+:Failing case: Every bench held the unselected input of a switch at vss. Extraction gives 4.3 fF of wiring from the switch output to its ref input, and at position 4 the opposite ref edge arrives while the cell switches. The error stays with the position, so DSC cannot cancel it.
+:Fix: Every bench toggles ref at its real timing, and the ref input is routed away from the switch output or shielded.
+:Covered by: The row prev_delay_live_ref (at most 0.2 ps of the 1 ps budget of R3), and switch_path_skew with the unselected prev input switching, both in cell_fast at every corner.
+:Status: Open. On the landed pair the opposite ref edge moves the prev path by 8.2 to 18.7 ps at the 400 MHz lock point. With ideal bias 3.5 to 9.4 ps of it comes through the switch at tt and ss_cold, and the rest is the kick of the ref driving pair on the shared bias (R18). Moving the ref edges by T/4 leaves at most 0.27 ps (Characterization of rotation_switch and delay_cell, Sign-off benches).
+
+R18. Tap edges in the bias lines
+--------------------------------
+
+:Failing case: In line_pair, n1 runs beside vbn with 1.7 fF of coupling, and vbn and vbp are neighbours with 2.0 fF. With ideal bias sources no bench could see a tap edge kick a bias that ten pairs share.
+:Fix: The bias lines are shielded by supply tracks and decoupled in every pair, and the cell benches drive the biases through the output impedance planned for bias_gen until it exists.
+:Covered by: The cell rows, which apply the planned transfer through 2 kOhm to one bias net per chain of four pairs, and later the lock and mc_taps benches with bias_gen.
+:Status: Open. The landed pair has neither shield nor decoupling. Behind 2 kOhm two driving pairs that switch together turn the skew of the ref path from 4.9 ps fast to 6.9 ps slow at tt, and the kick of the ref driving pair changes the prev path by a further -4.2 ps on the rising edge and 10.5 ps on the falling edge at tt.
+
+R19. The fast end at the slow cold crossing
+-------------------------------------------
+
+:Failing case: At ss, 1.08 V and -40 C the landed pair took 226.3 ps at vctrl = 0.78 V with ideal bias, past T/8 of 600 MHz (208.3 ps), while it took 196.0 ps at ss_hot.
+:Fix: bias_gen maps the control window onto biases that reach the rails, and ss_cold is a corner of the project's configuration, so every row holds there too.
+:Covered by: The cell rows at ss_cold.
+:Status: Fixed for 600 MHz in the cell. Through the planned transfer the pair takes 187.2 ps at ss_cold (row cell_delay_fast_end), and the 15 % margin is missed by 6.0 ps. At ss_cold the rows switch_path_skew, cell_rise_fall and prev_delay_live_ref miss (R17, R18).

@@ -11,7 +11,7 @@ The crate writes one SPICE subcircuit, one GDS and one LEF for every cell. Every
 | `make` | builds the crate and writes every cell's netlist, GDS and LEF into build/ (the main job) |
 | `make check` | runs the crate's tests, builds the cells, prints the open rows of signoff/pending and runs `signoff run signoff/dll_sg13g2.toml` (the test command) |
 
-Only a run whose last line is SIGNOFF PASS is signed off. Today `make check` ends with SIGNOFF OPEN and exit status 0, because the spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off.
+Only a run whose last line is SIGNOFF PASS is signed off. The spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built, and a run in which nothing else fails ends with SIGNOFF OPEN and exit status 0. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off. Today `make check` ends with SIGNOFF FAIL, because the cell rows switch_path_skew, cell_rise_fall and prev_delay_live_ref miss on the landed line_pair now that the cell benches toggle ref and apply the planned bias_gen transfer (Characterization of rotation_switch and delay_cell, Sign-off benches).
 
 ### Tools
 
@@ -37,6 +37,8 @@ Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's
 | `make` | 69 s, most of it fetching and compiling the crates |
 | `make check` | 145 s after `make`: 64 s of tests, 81 s of sign-off |
 | `make characterize` | 9 min 36 s, three corners at once; the points at vctrl = 0.30 V take most of it |
+
+These times were taken before the cell benches toggled ref and applied the planned bias_gen transfer, which made cell_fast about eight times and cell_slow about twice as costly. With the present benches, `signoff run -j 3 signoff/dll_sg13g2.toml` took 152 s of wall time on 2026-12-20, on the 8-core machine shared with other jobs. .ci/run has not been timed again.
 
 ### Results
 
