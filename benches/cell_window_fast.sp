@@ -54,6 +54,8 @@ rbn_quiet bn_lock vbn_quiet 2k
 rbp_quiet bp_lock vbp_quiet 2k
 rbn_ref bn_lock vbn_ref 2k
 rbp_ref bp_lock vbp_ref 2k
+rbn_ref_quiet bn_lock vbn_ref_quiet 2k
+rbp_ref_quiet bp_lock vbp_ref_quiet 2k
 rbn_fast bn_fast vbn_fast 2k
 rbp_fast bp_fast vbp_fast 2k
 
@@ -61,8 +63,10 @@ rbp_fast bp_fast vbp_fast 2k
 xlive clock_lock clock_lock_bar select_prev vbn_live vbp_live prev_live ref_live tap_live vdd vss chain
 xquiet clock_lock vss select_prev vbn_quiet vbp_quiet prev_quiet ref_quiet tap_quiet vdd vss chain
 
-* ref path at the lock point, the unselected prev input switching with ref as the last tap does
+* ref path at the lock point, the unselected prev input switching with ref as the last tap does at
+* position 0, and held
 xref clock_lock clock_lock select_ref vbn_ref vbp_ref prev_ref ref_ref tap_ref vdd vss chain
+xref_quiet vss clock_lock select_ref vbn_ref_quiet vbp_ref_quiet prev_ref_quiet ref_ref_quiet tap_ref_quiet vdd vss chain
 
 * prev path at the fast end, ref live
 xfast clock_fast clock_fast_bar select_prev vbn_fast vbp_fast prev_fast ref_fast tap_fast vdd vss chain
@@ -80,7 +84,7 @@ let speed_high = 0
 let fast_rise_first = 0
 let count = 0
 
-* lock point by bisection on the rising delay of the live chain, rising edges only, then
+* lock point by bisection on the rising delay of the quiet chain, rising edges only, then
 * interpolation in 1/delay, with the delay at the top of the window from the fast chain
 repeat 5
   let vctrl = (low + high) / 2
@@ -94,8 +98,8 @@ repeat 5
   end
 
   let last = length(time) - 1
-  let prev_end = v(prev_live)[last]
-  let tap_end = v(tap_live)[last]
+  let prev_end = v(prev_quiet)[last]
+  let tap_end = v(tap_quiet)[last]
   let crossed = 0
   if prev_end > vhalf
     if tap_end > vhalf
@@ -103,7 +107,7 @@ repeat 5
     end
   end
   if crossed
-    meas tran search_rise_s trig v(prev_live) val=$&vhalf rise=1 targ v(tap_live) val=$&vhalf rise=1
+    meas tran search_rise_s trig v(prev_quiet) val=$&vhalf rise=1 targ v(tap_quiet) val=$&vhalf rise=1
     if search_rise_s < target
       let high = vctrl
       let speed_high = 1 / search_rise_s
@@ -143,6 +147,8 @@ meas tran quiet_rise_s trig v(prev_quiet) val=$&vhalf rise=1 targ v(tap_quiet) v
 meas tran quiet_fall_s trig v(prev_quiet) val=$&vhalf fall=1 targ v(tap_quiet) val=$&vhalf fall=1
 meas tran ref_rise_s trig v(ref_ref) val=$&vhalf rise=1 targ v(tap_ref) val=$&vhalf rise=1
 meas tran ref_fall_s trig v(ref_ref) val=$&vhalf fall=1 targ v(tap_ref) val=$&vhalf fall=1
+meas tran ref_quiet_rise_s trig v(ref_ref_quiet) val=$&vhalf rise=1 targ v(tap_ref_quiet) val=$&vhalf rise=1
+meas tran ref_quiet_fall_s trig v(ref_ref_quiet) val=$&vhalf fall=1 targ v(tap_ref_quiet) val=$&vhalf fall=1
 
 * figures
 let delay_fast_ps = 1e12 * fast_rise_s
@@ -150,21 +156,24 @@ if fast_fall_s > fast_rise_s
   let delay_fast_ps = 1e12 * fast_fall_s
 end
 let rise_fall_fast_pct = 100 * abs(fast_fall_s - fast_rise_s) / fast_rise_s
-let rise_fall_lock_pct = 100 * abs(live_fall_s - live_rise_s) / live_rise_s
+let rise_fall_lock_pct = 100 * abs(quiet_fall_s - quiet_rise_s) / quiet_rise_s
 let rise_fall_pct = rise_fall_lock_pct
-if rise_fall_fast_pct > rise_fall_lock_pct
-  let rise_fall_pct = rise_fall_fast_pct
-end
 let live_ref_rise_ps = 1e12 * (live_rise_s - quiet_rise_s)
 let live_ref_fall_ps = 1e12 * (live_fall_s - quiet_fall_s)
 let live_ref_change_ps = abs(live_ref_rise_ps)
 if abs(live_ref_fall_ps) > live_ref_change_ps
   let live_ref_change_ps = abs(live_ref_fall_ps)
 end
-let ref_skew_rise_ps = 1e12 * (ref_rise_s - quiet_rise_s)
-let ref_skew_fall_ps = 1e12 * (ref_fall_s - quiet_fall_s)
+let ref_skew_rise_ps = 1e12 * (ref_quiet_rise_s - quiet_rise_s)
+let ref_skew_fall_ps = 1e12 * (ref_quiet_fall_s - quiet_fall_s)
 let switch_skew_ps = abs(ref_skew_rise_ps)
-let lock_rise_ps = 1e12 * live_rise_s
+let live_prev_rise_ps = 1e12 * (ref_rise_s - ref_quiet_rise_s)
+let live_prev_fall_ps = 1e12 * (ref_fall_s - ref_quiet_fall_s)
+let live_prev_change_ps = abs(live_prev_rise_ps)
+if abs(live_prev_fall_ps) > live_prev_change_ps
+  let live_prev_change_ps = abs(live_prev_fall_ps)
+end
+let lock_rise_ps = 1e12 * quiet_rise_s
 let half_fast_ps = 1e12 * half_fast_s
 
 echo delay_fast_ps = $&delay_fast_ps
@@ -175,6 +184,8 @@ echo live_ref_rise_ps = $&live_ref_rise_ps
 echo live_ref_fall_ps = $&live_ref_fall_ps
 echo ref_skew_rise_ps = $&ref_skew_rise_ps
 echo ref_skew_fall_ps = $&ref_skew_fall_ps
+echo live_prev_rise_ps = $&live_prev_rise_ps
+echo live_prev_fall_ps = $&live_prev_fall_ps
 
 * a lock point outside the window leaves every figure taken there without a value
 if bracketed
@@ -182,12 +193,14 @@ if bracketed
   echo lock_rise_ps = $&lock_rise_ps
   echo switch_skew_ps = $&switch_skew_ps
   echo live_ref_change_ps = $&live_ref_change_ps
+  echo live_prev_change_ps = $&live_prev_change_ps
   echo rise_fall_pct = $&rise_fall_pct
 else
   echo vctrl_lock400_v = failed
   echo lock_rise_ps = failed
   echo switch_skew_ps = failed
   echo live_ref_change_ps = failed
+  echo live_prev_change_ps = failed
   echo rise_fall_pct = failed
 end
 rusage time

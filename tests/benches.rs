@@ -15,10 +15,11 @@ struct Pair {
     fall_gain: f64,
     fall_threshold: f64,
     coupling: f64,
+    coupling_prev: f64,
 }
 
 // a rising delay of 312.5 ps at vbn = 0.75 V, which the transfer gives at vctrl = 0.6 V and 1.2 V
-const EVEN: Pair = Pair { rise_gain: 44.36e-6, rise_threshold: 0.25, fall_gain: 44.36e-6, fall_threshold: 0.25, coupling: 0.0 };
+const EVEN: Pair = Pair { rise_gain: 44.36e-6, rise_threshold: 0.25, fall_gain: 44.36e-6, fall_threshold: 0.25, coupling: 0.0, coupling_prev: 0.0 };
 
 fn folder(name: &str) -> PathBuf {
     let folder = Path::new("build/tests/benches").join(name);
@@ -36,8 +37,8 @@ fn run(deck: &str, cells: Option<&str>, pair: Pair, name: &str) -> anyhow::Resul
     let (title, body) = text.split_once('\n').unwrap();
     let mut composed = format!("{title}\n{}.temp {}\n.param vdd={}\n", ngspice.models(&corner.section), corner.temp, corner.vdd);
     composed += &format!(
-        ".param rise_gain={:e} rise_threshold={} fall_gain={:e} fall_threshold={} coupling={:e}\n",
-        pair.rise_gain, pair.rise_threshold, pair.fall_gain, pair.fall_threshold, pair.coupling
+        ".param rise_gain={:e} rise_threshold={} fall_gain={:e} fall_threshold={} coupling={:e} coupling_prev={:e}\n",
+        pair.rise_gain, pair.rise_threshold, pair.fall_gain, pair.fall_threshold, pair.coupling, pair.coupling_prev
     );
     if let Some(cells) = cells {
         composed += &format!(".include {}\n", std::path::absolute(cells)?.display());
@@ -59,6 +60,7 @@ fn lock_point_of_the_stand_in_is_found() {
     assert!((value(&output, "vctrl_lock400_v") - 0.6).abs() < 0.005, "{}", value(&output, "vctrl_lock400_v"));
     assert!((value(&output, "lock_rise_ps") - 312.5).abs() < 0.01 * 312.5, "{}", value(&output, "lock_rise_ps"));
     assert!(value(&output, "live_ref_change_ps") < 0.01);
+    assert!(value(&output, "live_prev_change_ps") < 0.01);
     assert!(value(&output, "switch_skew_ps") < 0.01);
 }
 
@@ -70,7 +72,7 @@ fn lock_point_just_above_the_window_leaves_no_figure() {
     assert!(value(&output, "lock_rise_ps") < 1.01 * 312.5);
 
     let output = fast(Pair { rise_gain: 23.0e-6, ..EVEN }, "lock_above");
-    for name in ["vctrl_lock400_v", "lock_rise_ps", "switch_skew_ps", "live_ref_change_ps", "rise_fall_pct"] {
+    for name in ["vctrl_lock400_v", "lock_rise_ps", "switch_skew_ps", "live_ref_change_ps", "live_prev_change_ps", "rise_fall_pct"] {
         let error = format!("{:#}", output.value(name).unwrap_err());
         assert!(error.contains(&format!("no number for {name}")), "{error}");
     }
@@ -88,16 +90,29 @@ fn fast_end_takes_the_later_edge() {
     }
 }
 
+// the ref coupling moves the live chain only, so it must not reach the figure
 #[test]
-fn rise_fall_takes_the_larger_of_lock_point_and_fast_end() {
-    let lock_larger = Pair { fall_gain: 39.92e-6, fall_threshold: 0.1944, ..EVEN };
-    let fast_larger = Pair { fall_threshold: 0.3, ..EVEN };
-    for (pair, name, lock_is_larger) in [(lock_larger, "lock_larger", true), (fast_larger, "fast_larger", false)] {
-        let output = fast(pair, name);
-        let lock = value(&output, "rise_fall_lock_pct");
-        let end = value(&output, "rise_fall_fast_pct");
-        assert_eq!(lock > end, lock_is_larger, "{name}: {lock} / {end}");
-        assert!((value(&output, "rise_fall_pct") - lock.max(end)).abs() < 1e-4, "{name}");
+fn rise_fall_is_the_quiet_chain_at_the_lock_point_in_either_sense() {
+    for (fall_gain, name) in [(40e-6, "fall_slower"), (50e-6, "fall_faster")] {
+        let output = fast(Pair { fall_gain, coupling: 0.5e-15, ..EVEN }, name);
+        let rise = value(&output, "quiet_rise_s");
+        let fall = value(&output, "quiet_fall_s");
+        assert_eq!(fall > rise, fall_gain < EVEN.rise_gain, "{name}: {rise} / {fall}");
+        let expected = 100.0 * (fall - rise).abs() / rise;
+        assert!(expected > 1.0, "{name}: {expected}");
+        assert!((value(&output, "rise_fall_pct") - expected).abs() < 1e-4, "{name}");
+    }
+}
+
+#[test]
+fn live_prev_change_takes_the_larger_edge() {
+    for (fall_gain, name, rise_is_larger) in [(60e-6, "prev_rise_larger", true), (30e-6, "prev_fall_larger", false)] {
+        let output = fast(Pair { fall_gain, coupling_prev: 0.5e-15, ..EVEN }, name);
+        let rise = value(&output, "live_prev_rise_ps");
+        let fall = value(&output, "live_prev_fall_ps");
+        assert_eq!(rise.abs() > fall.abs(), rise_is_larger, "{name}: {rise} / {fall}");
+        assert!((value(&output, "live_prev_change_ps") - rise.abs().max(fall.abs())).abs() < 1e-3, "{name}");
+        assert!(value(&output, "live_ref_change_ps") < 0.01, "{name}");
     }
 }
 
@@ -128,7 +143,7 @@ fn slow_end_takes_the_earlier_edge() {
 // two pair delays of 51.2 us fill the last window of 102.4 us
 #[test]
 fn slow_end_past_the_last_window_fails() {
-    let slow = Pair { rise_gain: 14.2e-9, rise_threshold: 0.29, fall_gain: 14.2e-9, fall_threshold: 0.29, coupling: 0.0 };
+    let slow = Pair { rise_gain: 14.2e-9, rise_threshold: 0.29, fall_gain: 14.2e-9, fall_threshold: 0.29, coupling: 0.0, coupling_prev: 0.0 };
     let output = run(SLOW, Some(STAND_IN), slow, "last_window").unwrap();
     assert!(value(&output, "delay_slow_ps") > 40e6);
 

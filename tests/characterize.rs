@@ -172,11 +172,35 @@ fn cell_that_never_settles_fails() {
 // at tt and 0.35 V the first sizes settle with a half period of 32 ns, five doublings of 1 ns
 #[test]
 fn settle_limit_one_doubling_short_fails() {
-    let short = Settle { first_half_s: 1e-9, doublings: 4 };
+    let short = Settle { doublings: 4, ..SETTLE };
     refused("benches/first_sizes.spice", 0.35, short, "short", "did not settle within a half period of 16 ns");
-    let enough = Settle { first_half_s: 1e-9, doublings: 5 };
+    let enough = Settle { doublings: 5, ..SETTLE };
     let result = run("benches/first_sizes.spice", 0.35, enough, "enough").unwrap();
     assert_eq!(result.corners[0].points[0].half_s, 32e-9);
+}
+
+// at tt the first sizes take 1547 / 1574 ps at 0.40 V, so 0.35 V is left out below a limit just under the later edge
+#[test]
+fn points_below_one_past_the_deepest_delay_are_not_run() {
+    let kit = kit();
+    let sweep = |deepest_s: f64| Sweep {
+        corners: vec![kit.corner("tt").unwrap().clone()],
+        vctrl: vec![0.35, 0.4],
+        stages: false,
+        jobs: 1,
+        settle: Settle { deepest_s, ..SETTLE },
+        lock_hz: vec![],
+        lock_steps: LOCK_STEPS,
+    };
+    let ngspice = Ngspice::for_kit(&kit).unwrap();
+    let netlists = [PathBuf::from("benches/first_sizes.spice")];
+    let past = characterize(&kit, &ngspice, &netlists, &sweep(1.57e-9), &folder("deepest_past")).unwrap();
+    assert_eq!(past.corners[0].points.len(), 1);
+    assert_eq!(past.corners[0].beyond, [0.35]);
+    assert!(past.table().contains("   0.350  not run, below a point slower than 1.6 ns"), "{}", past.table());
+    let inside = characterize(&kit, &ngspice, &netlists, &sweep(1.58e-9), &folder("deepest_inside")).unwrap();
+    assert_eq!(inside.corners[0].points.len(), 2);
+    assert!(inside.corners[0].beyond.is_empty());
 }
 
 #[test]

@@ -20,15 +20,18 @@ const TAIL_S: f64 = 20e-12;
 // four feedback buffers and the select gate
 const OTHER_TRANSISTORS: usize = 10;
 
-/// The half periods that one point may try: the first, doubled at most `doublings` times.
+/// The half periods that one point may try: the first, doubled at most `doublings` times. Below
+/// the first point whose delay passes `deepest_s` no point is run, because the delay only grows
+/// towards the bottom of the window and the slow end is a row of its own.
 #[derive(Debug, Clone, Copy)]
 pub struct Settle {
     pub first_half_s: f64,
     pub doublings: u32,
+    pub deepest_s: f64,
 }
 
-/// 1 ns to 256 ns.
-pub const SETTLE: Settle = Settle { first_half_s: 1e-9, doublings: 8 };
+/// 1 ns to 256 ns, and no point below one of 20 ns.
+pub const SETTLE: Settle = Settle { first_half_s: 1e-9, doublings: 8, deepest_s: 20e-9 };
 
 impl Settle {
     fn half(&self, step: u32) -> f64 {
@@ -72,6 +75,8 @@ pub struct CornerRun {
     pub points: Vec<Point>,
     /// per reference frequency, None where the points run do not bracket T/8
     pub locks: Vec<(f64, Option<Lock>)>,
+    /// points left out below a delay past the deepest
+    pub beyond: Vec<f64>,
 }
 
 #[derive(Debug, Clone)]
@@ -80,6 +85,7 @@ pub struct Characterization {
     pub transistors: usize,
     pub stage_names: Vec<String>,
     pub corners: Vec<CornerRun>,
+    pub deepest_s: f64,
 }
 
 /// Secant steps that refine a lock point, and how close to T/8 the last one must come.
@@ -229,8 +235,13 @@ impl Job<'_> {
         order.dedup();
 
         let mut done = Vec::new();
+        let mut beyond = Vec::new();
         let mut longest = 0.0_f64;
         for vctrl in order {
+            if longest > self.settle.deepest_s {
+                beyond.push(vctrl);
+                continue;
+            }
             let folder = self.run_root.join(&corner.name).join(format!("vctrl_{vctrl:.3}"));
             let point = self.point(corner, vctrl, longest, &folder)?;
             longest = next_longest(longest, point.rise_s, point.fall_s);
@@ -242,7 +253,7 @@ impl Job<'_> {
         for &hz in lock_hz {
             locks.push((hz, self.lock(corner, &done, hz)?));
         }
-        Ok(CornerRun { corner: corner.clone(), points: done, locks })
+        Ok(CornerRun { corner: corner.clone(), points: done, locks, beyond })
     }
 
     /// Secant steps on the logarithm of the rising delay from the two points that bracket T/8.
@@ -363,6 +374,7 @@ pub fn characterize(kit: &Kit, ngspice: &Ngspice, netlists: &[PathBuf], sweep: &
         transistors: 4 * pair + OTHER_TRANSISTORS,
         stage_names: stages.into_iter().map(|stage| stage.name).collect(),
         corners,
+        deepest_s: sweep.settle.deepest_s,
     })
 }
 
@@ -414,6 +426,9 @@ impl Characterization {
                     rise - fall,
                     point.simulated_s * 1e9
                 );
+            }
+            for vctrl in run.beyond.iter().rev() {
+                let _ = writeln!(text, "{vctrl:8.3}  not run, below a point slower than {:.1} ns", self.deepest_s * 1e9);
             }
             for (hz, lock) in &run.locks {
                 let target = 1.0 / (8.0 * hz);
