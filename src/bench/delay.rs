@@ -30,8 +30,8 @@ pub struct Settle {
     pub deepest_s: f64,
 }
 
-/// 1 ns to 256 ns, and no point below one of 20 ns.
-pub const SETTLE: Settle = Settle { first_half_s: 1e-9, doublings: 8, deepest_s: 20e-9 };
+/// 1 ns to 256 ns, and no point below one of 10 ns.
+pub const SETTLE: Settle = Settle { first_half_s: 1e-9, doublings: 8, deepest_s: 10e-9 };
 
 impl Settle {
     fn half(&self, step: u32) -> f64 {
@@ -416,6 +416,9 @@ impl Characterization {
                 corner.name, corner.section, corner.vdd, corner.temp, self.transistors, "vctrl_v", "rise_ps", "fall_ps", "diff_ps",
                 "sim_ns", "analysis_s"
             );
+            for vctrl in run.beyond.iter().rev() {
+                let _ = writeln!(text, "{vctrl:8.3}  not run, below a point slower than {:.1} ns", self.deepest_s * 1e9);
+            }
             for point in &run.points {
                 let (rise, fall) = (point.rise_s * 1e12, point.fall_s * 1e12);
                 let analysis = point.analysis_s.map_or("-".to_string(), |seconds| format!("{seconds:.2}"));
@@ -426,9 +429,6 @@ impl Characterization {
                     rise - fall,
                     point.simulated_s * 1e9
                 );
-            }
-            for vctrl in run.beyond.iter().rev() {
-                let _ = writeln!(text, "{vctrl:8.3}  not run, below a point slower than {:.1} ns", self.deepest_s * 1e9);
             }
             for (hz, lock) in &run.locks {
                 let target = 1.0 / (8.0 * hz);
