@@ -260,14 +260,74 @@ fn bias_lines_run_between_supply_trunks() {
     }
 }
 
+fn contains(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && outer.x1 >= inner.x1 && outer.y0 <= inner.y0 && outer.y1 >= inner.y1
+}
+
+fn on_layer<'a>(layout: &'a Layout, layer: &str) -> Vec<&'a Rect> {
+    layout.rects.iter().filter(|rect| rect.layer == layer).collect()
+}
+
+/// The Metal1 rectangles that carry a via on one of the given Metal2 rectangles.
+fn stubs_on<'a>(layout: &'a Layout, metal2: &[&Rect]) -> Vec<&'a Rect> {
+    let vias: Vec<&Rect> = on_layer(layout, "via1").into_iter().filter(|via| metal2.iter().any(|rect| contains(rect, via))).collect();
+    on_layer(layout, "metal1").into_iter().filter(|stub| vias.iter().any(|via| contains(stub, via))).collect()
+}
+
+/// The Metal2 outside the channel that joins a switch input: its pin and the trunk above it.
+fn outward_trunks<'a>(layout: &'a Layout, net: &str) -> Vec<&'a Rect> {
+    let pin = &layout.pins.iter().find(|pin| pin.net == net).unwrap().rect;
+    let channel: Vec<&Rect> = layout.trunks.iter().map(|(_, rect)| rect).collect();
+    on_layer(layout, "metal2").into_iter().filter(|rect| !channel.contains(rect) && (rect.x0, rect.x1) == (pin.x0, pin.x1)).collect()
+}
+
+fn centre(rect: &Rect) -> (i64, i64) {
+    ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2)
+}
+
 #[test]
-fn switch_inputs_run_between_vss_trunks() {
+fn switch_inputs_leave_away_from_the_channel() {
     let (layouts, _) = drawn(&description());
     let switch = &layouts[0];
+    let out = trunk(switch, "out");
+    let out_stubs = stubs_on(switch, &[out]);
+    assert!(out_stubs.len() >= 2);
+    let strips: Vec<&Rect> = on_layer(switch, "activ").into_iter().filter(|rect| rect.width() < switch.width / 2).collect();
+    let contacts = on_layer(switch, "cont");
     for net in ["prev", "ref"] {
-        for side in neighbours(switch, net) {
-            assert!(!side.is_empty() && side.iter().all(|(name, _)| name == "vss"), "{net}: {side:?}");
-            assert!(side.iter().all(|(_, rect)| tied_to_rail(switch, rect)), "{net}: a shield is not tied");
+        assert!(!switch.trunks.iter().any(|(name, _)| name == net), "{net} has a trunk in the channel");
+        let trunks = outward_trunks(switch, net);
+        assert_eq!(trunks.len(), 2, "{net}: {trunks:?}");
+        let pin = &switch.pins.iter().find(|pin| pin.net == net).unwrap().rect;
+        assert!(strips.iter().all(|strip| !overlap((strip.x0, strip.x1), (pin.x0, pin.x1)) || strip.y0 > pin.y1), "{net}: the pin is not below the strips");
+
+        // one link joins the two trunks, and no other input stub runs beside an out stub
+        let stubs = stubs_on(switch, &trunks);
+        let (links, inputs): (Vec<&Rect>, Vec<&Rect>) = stubs.into_iter().partition(|stub| trunks.iter().all(|trunk| overlap((stub.y0, stub.y1), (trunk.y0, trunk.y1))));
+        assert_eq!(links.len(), 1, "{net}: links {links:?}");
+        assert_eq!(inputs.len(), 4, "{net}: stubs {inputs:?}");
+        let distance = |stub: &Rect| out_stubs.iter().map(|other| (centre(stub).0 - centre(other).0).abs()).min().unwrap();
+        for input in &inputs {
+            for other in &out_stubs {
+                assert!(!overlap((input.y0, input.y1), (other.y0, other.y1)), "{net}: {input:?} runs beside {other:?}");
+            }
+        }
+        let nearest = inputs.iter().map(|stub| distance(stub)).max().unwrap();
+        assert!(distance(links[0]) > 2 * nearest, "{net}: the link stands {} nm from an out stub", distance(links[0]));
+
+        // input contacts in the far half of each strip, out contacts in the near half
+        for strip in strips.iter().filter(|strip| inputs.iter().any(|stub| overlap((stub.x0, stub.x1), (strip.x0, strip.x1)))) {
+            let middle = (strip.y0 + strip.y1) / 2;
+            let below = strip.y1 <= out.y0;
+            for cont in contacts.iter().filter(|cont| contains(strip, cont)) {
+                let x = centre(cont).0;
+                let far = (centre(cont).1 < middle) == below;
+                if inputs.iter().any(|stub| centre(stub).0 == x) {
+                    assert!(far, "{net}: input contact {cont:?} in the half next to the channel");
+                } else if out_stubs.iter().any(|stub| centre(stub).0 == x) {
+                    assert!(!far, "{net}: out contact {cont:?} in the far half");
+                }
+            }
         }
     }
 }
@@ -278,22 +338,53 @@ fn ref_and_prev_gates_are_mirror_images_about_the_output() {
     let switch = &layouts[0];
     let out = trunk(switch, "out");
     let axis = (out.x0 + out.x1) / 2;
-    let (prev, reference) = (trunk(switch, "prev"), trunk(switch, "ref"));
+    let pin = |net: &str| switch.pins.iter().find(|pin| pin.net == net).unwrap().rect.clone();
+    let (prev, reference) = (pin("prev"), pin("ref"));
     assert_eq!(prev.y0, reference.y0);
     assert_eq!((axis - prev.x1, axis - prev.x0), (reference.x0 - axis, reference.x1 - axis));
-    // every active, contact and gate finger of the two gate pairs, against its mirror image
-    let strips: Vec<&Rect> = switch.rects.iter().filter(|rect| rect.layer == "activ" && rect.x1 - rect.x0 < switch.width / 2).collect();
-    let inside = |rect: &Rect| strips.iter().any(|strip| overlap((rect.x0, rect.x1), (strip.x0, strip.x1)) && overlap((rect.y0, rect.y1), (strip.y0, strip.y1)));
+
+    // every shape of the two gate pairs and their outward wiring against its mirror image; the
+    // gate taps in the channel take selt and selb in opposite order and are left out
+    let strips: Vec<&Rect> = on_layer(switch, "activ").into_iter().filter(|rect| rect.width() < switch.width / 2 && rect.x0 >= prev.x0 && rect.x1 <= reference.x1).collect();
+    let band = (
+        strips.iter().filter(|strip| strip.y1 <= out.y0).map(|strip| strip.y1).max().unwrap(),
+        strips.iter().filter(|strip| strip.y0 >= out.y1).map(|strip| strip.y0).min().unwrap(),
+    );
+    let top = outward_trunks(switch, "prev").iter().map(|rect| rect.y1).max().unwrap();
     let shapes: Vec<&Rect> = switch
         .rects
         .iter()
-        .filter(|rect| ["activ", "cont", "gatpoly"].contains(&rect.layer) && inside(rect) && rect.x1 > prev.x0)
+        .filter(|rect| ["activ", "cont", "gatpoly", "metal1", "via1", "metal2"].contains(&rect.layer))
+        .filter(|rect| rect.x0 >= prev.x0 && rect.x1 <= reference.x1 && rect.y0 >= prev.y0 - 100 && rect.y1 <= top + 100)
+        .filter(|rect| !(rect.y0 >= band.0 && rect.y1 <= band.1))
         .collect();
-    assert!(shapes.len() > 20);
+    assert!(shapes.len() > 60, "{} shapes", shapes.len());
     for rect in &shapes {
         let mirrored = Rect { x0: 2 * axis - rect.x1, x1: 2 * axis - rect.x0, ..(*rect).clone() };
         assert!(shapes.iter().any(|other| **other == mirrored), "{rect:?} has no mirror image");
     }
+}
+
+fn refused_outward(cell: &str, nets: &[&str]) -> String {
+    let (circuit, mut floorplan) = cells::build(&description(), cell).unwrap();
+    floorplan.outward = nets.iter().map(|net| net.to_string()).collect();
+    message(draw(&kit(), &circuit, &floorplan, None).unwrap_err())
+}
+
+#[test]
+fn outward_nets_that_cannot_leave_are_refused() {
+    let error = refused_outward("rotation_switch", &["prev", "ref", "sel"]);
+    assert!(error.contains("sel has no contact in any strip"), "{error}");
+    let error = refused_outward("rotation_switch", &["prev", "ref", "vdd"]);
+    assert!(error.contains("supply vdd cannot leave outward"), "{error}");
+    let error = refused_outward("rotation_switch", &["prev", "out"]);
+    assert!(error.contains("more than one net"), "{error}");
+    let error = refused_outward("rotation_switch", &["out"]);
+    assert!(error.contains("out leaves outward from more than one slice"), "{error}");
+    let error = refused_outward("rotation_switch", &["prev", "ref", "selb"]);
+    assert!(error.contains("selb also enters the channel"), "{error}");
+    let error = refused_outward("delay_cell", &["x1p", "x1n"]);
+    assert!(error.contains("one slice leaves outward with 2 nets"), "{error}");
 }
 
 #[test]

@@ -48,9 +48,10 @@ impl Devices<'_> {
         Slice { pmos: self.fingers(pmos), nmos: self.fingers(nmos), taps, ..Default::default() }
     }
 
-    fn floorplan(&self, slices: Vec<Slice>, shields: &[(&str, &str)], raised: &[&str]) -> Floorplan {
+    fn floorplan(&self, slices: Vec<Slice>, shields: &[(&str, &str)], raised: &[&str], outward: &[&str]) -> Floorplan {
         let shields = shields.iter().map(|(net, supply)| Shield { net: net.to_string(), supply: supply.to_string() }).collect();
-        Floorplan { row: self.description.row, slices, shields, raised: raised.iter().map(|net| net.to_string()).collect() }
+        let nets = |list: &[&str]| list.iter().map(|net| net.to_string()).collect();
+        Floorplan { row: self.description.row, slices, shields, raised: nets(raised), outward: nets(outward) }
     }
 }
 
@@ -85,15 +86,18 @@ fn rotation_switch(description: &Description) -> Result<(Circuit, Floorplan)> {
     let mut reference = devices.slice("mp_ref", "mn_ref", Side::Right);
     prev.split_taps = true;
     reference.split_taps = true;
-    let slices = vec![
-        devices.slice("mp_inv", "mn_inv", Side::Right),
-        devices.slice("mp_buf", "mn_buf", Side::Right),
-        prev,
-        reference,
-    ];
-    // prev and ref run between vss trunks, and out lies on the highest trunk so that its PMOS
-    // stubs leave the ref and prev stubs soon
-    let floorplan = devices.floorplan(slices, &[("prev", "vss"), ("ref", "vss")], &["out"]);
+    // the select inverters close the cell at both ends, each with its supply column facing the
+    // link of the gate pair beside it, and the selt inverter keeps the ref link off the input
+    // taps of delay_cell
+    let mut inverter = devices.slice("mp_inv", "mn_inv", Side::Right);
+    for finger in inverter.pmos.iter_mut().chain(inverter.nmos.iter_mut()) {
+        finger.flip = !finger.flip;
+    }
+    let slices = vec![inverter, prev, reference, devices.slice("mp_buf", "mn_buf", Side::Left)];
+    // prev and ref leave their strips away from the channel, so that none of their stubs runs
+    // beside an out stub. out takes the highest track, nearest the in trunk of delay_cell, which
+    // keeps the Metal3 link of line_pair short.
+    let floorplan = devices.floorplan(slices, &[], &["out"], &["prev", "ref"]);
     Ok((circuit("rotation_switch", &["prev", "ref", "sel", "out", "vdd", "vss"], devices.list), floorplan))
 }
 
@@ -117,7 +121,7 @@ fn delay_cell(description: &Description) -> Result<(Circuit, Floorplan)> {
     devices.add("mp_decap", Kind::Pmos, Role::Decoupling, "vdd", "vbp", "vdd")?;
     devices.add("mn_decap", Kind::Nmos, Role::Decoupling, "vss", "vbn", "vss")?;
     slices.push(devices.slice("mp_decap", "mn_decap", Side::Right));
-    let floorplan = devices.floorplan(slices, &[("vbn", "vss"), ("vbp", "vdd")], &[]);
+    let floorplan = devices.floorplan(slices, &[("vbn", "vss"), ("vbp", "vdd")], &[], &[]);
     Ok((circuit("delay_cell", &["in", "out", "vbn", "vbp", "vdd", "vss"], devices.list), floorplan))
 }
 

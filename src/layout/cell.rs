@@ -52,6 +52,11 @@ pub struct Floorplan {
     pub shields: Vec<Shield>,
     /// nets whose trunks lie above every other trunk between the bands, nearest the PMOS strips
     pub raised: Vec<String>,
+    /// nets that leave their strips on the side away from the channel, on a Metal2 trunk beyond
+    /// each strip, with a Metal1 link between the two beside the slice's taps. In their strips
+    /// these nets are contacted in the far half and every other signal in the half next to the
+    /// channel, so that no stubs of the two stand side by side.
+    pub outward: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -69,6 +74,8 @@ struct Strip {
     bar: Option<String>,
     /// width of the floating poly lines that end a strip of starving devices
     dummy: Option<i64>,
+    /// the net that leaves this strip on its far side
+    outward: Option<String>,
 }
 
 impl Strip {
@@ -212,12 +219,15 @@ enum Item {
     /// a dummy poly line of the given half width
     Dummy(Kind, i64),
     Tap,
+    /// the Metal1 link of an outward net
+    Link,
 }
 
 /// Horizontal positions of every slice's columns and of its PMOS and NMOS bar taps.
 struct Placement {
     columns: Vec<Vec<i64>>,
     taps: Vec<(Option<i64>, Option<i64>)>,
+    links: Vec<Option<i64>>,
     width: i64,
 }
 
@@ -247,7 +257,7 @@ impl Band {
 pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<Frame>) -> Result<Layout> {
     circuit.check(kit)?;
     let rules = Rules::of(kit);
-    let strips = strips(circuit, &floorplan.slices, &rules)?;
+    let strips = strips(circuit, &floorplan.slices, &floorplan.outward, &rules)?;
     let (nmos_row, pmos_row) = (nm(floorplan.row.nmos_finger_um), nm(floorplan.row.pmos_finger_um));
     ensure!(
         nmos_row % rules.grid == 0 && pmos_row % rules.grid == 0,
@@ -281,28 +291,19 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
     for entry in &entries {
         channel.entry(entry.net.clone()).or_default().push(entry.x);
     }
+    for net in &floorplan.outward {
+        ensure!(!channel.contains_key(net), "{}: the outward net {net} also enters the channel", circuit.name);
+    }
     for port in &circuit.ports {
-        if *port != circuit.vdd && *port != circuit.vss {
+        if *port != circuit.vdd && *port != circuit.vss && !floorplan.outward.contains(port) {
             channel.entry(port.clone()).or_default();
         }
     }
-    let limit = rules.trunk_limit;
-    let reach = rules.via_reach;
     let mut extents: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     for (net, xs) in &channel {
-        let mut x0 = xs.iter().min().copied().unwrap_or(width / 2) - reach;
-        let mut x1 = xs.iter().max().copied().unwrap_or(width / 2) + reach;
-        let least = rules.snap(rules.m2_area / rules.m2_width + 1);
-        if x1 - x0 < least {
-            let grow = rules.snap((least - (x1 - x0) + 1) / 2);
-            x0 -= grow;
-            x1 += grow;
-        }
-        let shift = (width - limit - x1).min(0) + (limit - x0).max(0);
-        x0 += shift;
-        x1 += shift;
-        ensure!(x0 >= limit && x1 <= width - limit, "{}: trunk {net} is wider than the cell", circuit.name);
-        extents.insert(net.clone(), (x0, x1));
+        let xs = if xs.is_empty() { vec![width / 2] } else { xs.clone() };
+        let rect = trunk_rect(&rules, &xs, 0, width).with_context(|| format!("{}: trunk {net} is wider than the cell", circuit.name))?;
+        extents.insert(net.clone(), (rect.x0, rect.x1));
     }
     for net in shielded.keys() {
         ensure!(channel.contains_key(net), "{}: the shielded net {net} has no trunk", circuit.name);
@@ -412,12 +413,28 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
 
     // devices
     let mut gate_pads: BTreeSet<(i64, String)> = BTreeSet::new();
-    for ((pair, positions), taps) in strips.iter().zip(&placement.columns).zip(&placement.taps) {
+    let mut outward: BTreeMap<(String, bool), (i64, Vec<i64>)> = BTreeMap::new();
+    for (((pair, positions), taps), link) in strips.iter().zip(&placement.columns).zip(&placement.taps).zip(&placement.links) {
         for strip in pair {
             let (bottom, top) = match strip.kind {
                 Kind::Nmos => (nmos_top - strip.width, nmos_top),
                 Kind::Pmos => (pmos_bottom, pmos_bottom + strip.width),
             };
+            // the outward trunk starts where the gates end beyond the strip
+            let beyond = rules.snap(rules.poly_endcap + rules.m2_width / 2);
+            let far_y = match strip.kind {
+                Kind::Nmos => bottom - beyond,
+                Kind::Pmos => top + beyond,
+            };
+            let middle = rules.snap((bottom + top) / 2);
+            let (near_half, far_half) = match strip.kind {
+                Kind::Nmos => ((middle, top), (bottom, middle)),
+                Kind::Pmos => ((bottom, middle), (middle, top)),
+            };
+            if let Some(net) = &strip.outward {
+                let trunk = outward.entry((net.clone(), strip.kind == Kind::Pmos)).or_insert((far_y, Vec::new()));
+                trunk.1.extend(*link);
+            }
             // poly bar on the channel side, and its tap down or up to the trunk
             let bar = match strip.kind {
                 Kind::Nmos => (top + rules.poly_to_active, top + rules.poly_to_active + rules.bar),
@@ -462,14 +479,27 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
             for (element, &x) in strip.elements.iter().zip(positions) {
                 match element {
                     Element::Diffusion { net, contacted: true } => {
-                        let conts = contact_column(&rules, bottom, top);
+                        let supply = *net == circuit.vss || *net == circuit.vdd;
+                        let (low_edge, high_edge) = match &strip.outward {
+                            Some(far) if far == net => far_half,
+                            Some(_) if !supply => near_half,
+                            _ => (bottom, top),
+                        };
+                        let conts = contact_column(&rules, low_edge, high_edge);
                         for &y in &conts {
                             layout.add(Rect::centred("cont", x, y, rules.cont, rules.cont));
                         }
                         let low = conts[0] - rules.cont / 2 - kit.rule("M1.c1");
                         let high = conts[conts.len() - 1] + rules.cont / 2 + kit.rule("M1.c1");
                         let tie = bands.iter().find(|band| band.supply == *net && band.kind == strip.kind && band.ties.contains(&x));
-                        let (y0, y1) = if *net == circuit.vss || *net == circuit.vdd {
+                        let (y0, y1) = if strip.outward.as_ref() == Some(net) {
+                            layout.add(Rect::centred("via1", x, far_y, rules.via, rules.via));
+                            outward.get_mut(&(net.clone(), strip.kind == Kind::Pmos)).unwrap().1.push(x);
+                            match strip.kind {
+                                Kind::Nmos => (far_y - rules.via_endcap, high),
+                                Kind::Pmos => (low, far_y + rules.via_endcap),
+                            }
+                        } else if supply {
                             ensure!(
                                 (strip.kind == Kind::Nmos) == (*net == circuit.vss),
                                 "{}: a {:?} strip reaches {net}",
@@ -515,6 +545,38 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
             }
         }
     }
+    // outward trunks, their links and pins
+    let mut drawn: Vec<(String, Rect)> = Vec::new();
+    for ((net, _), (y, xs)) in &outward {
+        let rect = trunk_rect(&rules, xs, *y, width).with_context(|| format!("{}: the outward trunk of {net} is wider than the cell", circuit.name))?;
+        for (other, placed) in &drawn {
+            ensure!(
+                other == net || placed.y0 != rect.y0 || rect.x0 >= placed.x1 + space || placed.x0 >= rect.x1 + space,
+                "{}: the outward trunks of {net} and {other} meet",
+                circuit.name
+            );
+        }
+        layout.add(rect.clone());
+        drawn.push((net.clone(), rect));
+    }
+    for link in placement.links.iter().flatten() {
+        let ends: Vec<i64> = outward.values().filter(|(_, xs)| xs.contains(link)).map(|(y, _)| *y).collect();
+        ensure!(ends.len() == 2, "{}: the link at x = {link} nm joins {} trunks", circuit.name, ends.len());
+        for &y in &ends {
+            layout.add(Rect::centred("via1", *link, y, rules.via, rules.via));
+        }
+        let (y0, y1) = (ends[0].min(ends[1]) - rules.via_endcap, ends[0].max(ends[1]) + rules.via_endcap);
+        layout.add(Rect::new("metal1", link - rules.stub / 2, y0, link + rules.stub / 2, y1));
+    }
+    for net in floorplan.outward.iter().filter(|net| circuit.ports.contains(net)) {
+        // the pin is the lower trunk, beyond the NMOS strips
+        if let Some((_, rect)) = drawn.iter().filter(|(name, _)| name == net).min_by_key(|(_, rect)| rect.y0) {
+            layout.add(Rect { layer: "metal2_pin", ..rect.clone() });
+            layout.labels.push(Label { layer: "metal2_text", text: net.clone(), x: (rect.x0 + rect.x1) / 2, y: (rect.y0 + rect.y1) / 2 });
+            layout.pins.push(Pin { net: net.clone(), rect: rect.clone(), supply: None });
+        }
+    }
+
     for (x, net) in gate_pads {
         let y = track_y(tracks[&net]);
         layout.add(Rect::centred("gatpoly", x, y, rules.poly_pad, rules.poly_pad));
@@ -551,6 +613,23 @@ pub fn draw(kit: &Kit, circuit: &Circuit, floorplan: &Floorplan, frame: Option<F
     Ok(layout)
 }
 
+/// A Metal2 trunk through the given vias on one track, at least the kit's least area, kept off
+/// the cell edges.
+fn trunk_rect(rules: &Rules, xs: &[i64], y: i64, width: i64) -> Option<Rect> {
+    let mut x0 = xs.iter().min()? - rules.via_reach;
+    let mut x1 = xs.iter().max()? + rules.via_reach;
+    let least = rules.snap(rules.m2_area / rules.m2_width + 1);
+    if x1 - x0 < least {
+        let grow = rules.snap((least - (x1 - x0) + 1) / 2);
+        x0 -= grow;
+        x1 += grow;
+    }
+    let shift = (width - rules.trunk_limit - x1).min(0) + (rules.trunk_limit - x0).max(0);
+    let (x0, x1) = (x0 + shift, x1 + shift);
+    (x0 >= rules.trunk_limit && x1 <= width - rules.trunk_limit)
+        .then(|| Rect::new("metal2", x0, y - rules.m2_width / 2, x1, y + rules.m2_width / 2))
+}
+
 /// Centre of a dummy poly line of the given half width from the centre of the contact column it
 /// stands beside: as near to the gate pitch as the poly's space to the active allows.
 fn dummy_offset(rules: &Rules, half: i64) -> i64 {
@@ -567,18 +646,21 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
         (Item::Dummy(one, first), Item::Dummy(other, second)) if one == other => first + second + rules.gate_space,
         // pads of one net on neighbouring taps may share a track
         (Item::Tap, Item::Tap) => rules.column.max(rules.poly_pad + rules.gate_space).max(rules.gate_pad + rules.m1_space),
-        (Item::Tap, Item::Active(_)) | (Item::Active(_), Item::Tap) => rules.column,
+        (Item::Tap, Item::Active(_)) | (Item::Active(_), Item::Tap) | (Item::Tap, Item::Link) | (Item::Link, Item::Tap) => rules.column,
+        (Item::Link, Item::Active(_)) | (Item::Active(_), Item::Link) | (Item::Link, Item::Link) => rules.snap(rules.stub + rules.m1_space),
         _ => 0,
     };
     let margin = |item: Item| match item {
         Item::Active(_) => rules.snap((rules.stub / 2 + rules.m1_space).max(rules.edge + rules.cont / 2 + rules.active_enclosure)),
         Item::Dummy(_, half) => half + rules.gate_space / 2,
         Item::Tap => (rules.poly_pad.max(rules.gate_pad) / 2 + rules.gate_space.max(rules.m1_space) / 2).max(rules.via_reach + rules.trunk_limit),
+        Item::Link => ((rules.stub + rules.m1_space) / 2).max(rules.via_reach + rules.trunk_limit),
     };
 
     let mut placed: Vec<(i64, Item)> = Vec::new();
     let mut columns = Vec::new();
     let mut taps = Vec::new();
+    let mut links = Vec::new();
     for (pair, slice) in strips.iter().zip(slices) {
         // the natural contact-to-gate distance, widened where a gate has its own pad in the
         // channel beside a diffusion stub that passes it
@@ -606,12 +688,17 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
         }
 
         let barred = |kind: Kind| pair.iter().any(|strip| strip.kind == kind && strip.bar.is_some());
-        let (near, far) = match slice.taps {
-            Side::Right => (x + rules.column, x + 2 * rules.column),
-            Side::Left => (-rules.column, -2 * rules.column),
+        let beyond = |columns: i64| match slice.taps {
+            Side::Right => x + columns * rules.column,
+            Side::Left => -columns * rules.column,
         };
-        let pmos_tap = barred(Kind::Pmos).then_some(near);
-        let nmos_tap = barred(Kind::Nmos).then_some(if slice.split_taps && pmos_tap.is_some() { far } else { near });
+        let pmos_tap = barred(Kind::Pmos).then_some(beyond(1));
+        let nmos_tap = barred(Kind::Nmos).then_some(beyond(if slice.split_taps && pmos_tap.is_some() { 2 } else { 1 }));
+        // an outward net that both strips hold is linked one column beyond the taps, which keep
+        // the link away from the output stubs
+        let tap_columns = [pmos_tap, nmos_tap].into_iter().flatten().collect::<BTreeSet<_>>().len() as i64;
+        let linked = pair.len() == 2 && pair.iter().all(|strip| strip.outward.is_some());
+        let link = linked.then(|| beyond(tap_columns + 1));
 
         let mut ends = Vec::new();
         for strip in pair {
@@ -626,6 +713,7 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
             }
         }
         ends.extend([pmos_tap, nmos_tap].into_iter().flatten().map(|tap| (tap, Item::Tap)));
+        ends.extend(link.map(|x| (x, Item::Link)));
         let mut origin = ends.iter().map(|&(offset, item)| margin(item) - offset).max().unwrap_or(0);
         for &(offset, item) in &ends {
             for &(x, before) in &placed {
@@ -636,9 +724,10 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
         placed.extend(ends.iter().map(|&(offset, item)| (origin + offset, item)));
         columns.push(positions.iter().map(|x| origin + x).collect());
         taps.push((pmos_tap.map(|x| origin + x), nmos_tap.map(|x| origin + x)));
+        links.push(link.map(|x| origin + x));
     }
     let width = rules.snap(placed.iter().map(|&(x, item)| x + margin(item)).max().unwrap_or(0));
-    Placement { columns, taps, width }
+    Placement { columns, taps, links, width }
 }
 
 /// The band of one supply: its nets packed onto tracks between trunks of the supply, which
@@ -728,10 +817,11 @@ fn contact_column(rules: &Rules, bottom: i64, top: i64) -> Vec<i64> {
     (0..count).map(|index| first + (last - first) * index / (count - 1) / rules.grid * rules.grid).collect()
 }
 
-fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<Strip>>> {
+fn strips(circuit: &Circuit, slices: &[Slice], outward: &[String], rules: &Rules) -> Result<Vec<Vec<Strip>>> {
     let mut used: BTreeMap<&str, u32> = BTreeMap::new();
+    let mut leaving: BTreeMap<&String, usize> = BTreeMap::new();
     let mut pairs = Vec::new();
-    for slice in slices {
+    for (index, slice) in slices.iter().enumerate() {
         let mut pair = Vec::new();
         for (kind, fingers) in [(Kind::Pmos, &slice.pmos), (Kind::Nmos, &slice.nmos)] {
             if fingers.is_empty() {
@@ -773,9 +863,24 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
                 Element::Gate { length, .. } if starving => Some(*length),
                 _ => None,
             });
-            pair.push(Strip { kind, width: width.unwrap(), elements, bar, dummy });
+            let far: Vec<&String> = outward
+                .iter()
+                .filter(|net| elements.iter().any(|element| matches!(element, Element::Diffusion { net: own, .. } if own == *net)))
+                .collect();
+            ensure!(far.len() <= 1, "{}: a strip of {} leaves on its far side with more than one net", circuit.name, fingers[0].device);
+            for net in &far {
+                ensure!(**net != circuit.vdd && **net != circuit.vss, "{}: the supply {net} cannot leave outward", circuit.name);
+                let slice = *leaving.entry(net).or_insert(index);
+                ensure!(slice == index, "{}: {net} leaves outward from more than one slice", circuit.name);
+            }
+            pair.push(Strip { kind, width: width.unwrap(), elements, bar, dummy, outward: far.first().map(|net| net.to_string()) });
         }
+        let nets: BTreeSet<&String> = pair.iter().filter_map(|strip| strip.outward.as_ref()).collect();
+        ensure!(nets.len() <= 1, "{}: one slice leaves outward with {} nets", circuit.name, nets.len());
         pairs.push(pair);
+    }
+    for net in outward {
+        ensure!(leaving.contains_key(net), "{}: the outward net {net} has no contact in any strip", circuit.name);
     }
     for device in &circuit.devices {
         let count = used.get(device.name.as_str()).copied().unwrap_or(0);
@@ -808,6 +913,7 @@ fn strips(circuit: &Circuit, slices: &[Slice], rules: &Rules) -> Result<Vec<Vec<
 /// shield count, because they may.
 fn enters_channel(circuit: &Circuit, strip: &Strip, element: &Element, tied: &BTreeSet<&String>) -> bool {
     match element {
+        Element::Diffusion { net, .. } if strip.outward.as_ref() == Some(net) => false,
         Element::Diffusion { net, contacted: true } => (*net != circuit.vdd && *net != circuit.vss) || tied.contains(net),
         Element::Gate { .. } => strip.bar.is_none(),
         _ => false,
