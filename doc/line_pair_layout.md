@@ -35,58 +35,96 @@ Each cell is a row of slices, each a PMOS strip over an NMOS strip with their ga
 
 delay_cell holds, from left to right, the stage-1 inverter (mp1, mn1), the stage-1 starving devices, the stage-2 inverter (mp2, mn2), the stage-2 starving devices and the decoupling devices. The inverters are tapped on their input side, which keeps n1 short, and the tail nodes x1p, x1n, x2p and x2n run through the channel.
 
-rotation_switch holds the selb inverter, the selt inverter, the prev gate pair and the ref gate pair. The ref pair is the mirror image of the prev pair about the switch output, and the Metal3 link to the cell leaves the out trunk on that axis. Each pair is tapped on its outer side. The PMOS and NMOS gates of the two pairs take selt and selb in opposite order, so the PMOS bar is tapped next to the strips and the NMOS bar one column further out, and the selt and selb trunks never cross.
+rotation_switch holds, from left to right, the selb inverter, the prev gate pair, the ref gate pair and the selt inverter. The ref pair is the mirror image of the prev pair about the switch output, and the Metal3 link to the cell leaves the out trunk on that axis. Each pair is tapped on its outer side. The PMOS and NMOS gates of the two pairs take selt and selb in opposite order, so the PMOS bar is tapped next to the strips and the NMOS bar one column further out, and the selt and selb trunks never cross. The selb inverter is drawn with its source on the right, so both inverters turn a supply column towards the gate pair beside them.
 
 Each strip of a starving device ends in a floating poly line on field oxide at both ends, with the gate length of the device. Its centre lies 0.54 um from the centre of the outer gate, the gate pitch of 0.51 um plus the 0.03 um that the space from poly to active (Gat.d) asks for. The line stops 0.18 um short of the gate bar.
 
+## Switch inputs
+
+prev and ref never enter the channel. In every gate strip the two input diffusions are contacted in the half of the finger away from the channel and the shared output diffusion in the half next to it, with four contacts in each column, so that no input stub runs beside an out stub. Each input leaves its strips on two Metal2 trunks, one beyond the NMOS strips and one beyond the PMOS strips, each with its centre 0.28 um past the active edge and its near edge where the gate end caps stop. A Metal1 link joins the two trunks one column (0.435 um) beyond the outer bar tap, which puts the taps between the link and the out stubs. The pin of each input is its lower trunk.
+
+The selt inverter closes the switch on the right, so that the ref link does not stand beside the input tap of delay_cell (Drawings not taken).
+
+Contacting half of each finger adds resistance that extraction does not show. The Magic extraction rules of the kit give every diffusion contact 17 Ohm, so each gate device gains about 3 Ohm of contact resistance. The current of the uncontacted half flows along the silicided diffusion to the contacts, which adds about 3 Ohm more if the sheet resistance of silicided active is taken as 7 Ohm/sq, the value of the kit's silicided poly resistor. The 6 Ohm per device, about 3 Ohm for the gate pair, in series with the load of about 15 fF on the switch output add less than 0.1 ps.
+
 ## Shielded nets
 
-Trunks run on Metal2. vbn runs between two vss trunks at the bottom of the channel and vbp between two vdd trunks at its top. prev and ref share one track between two vss trunks at the bottom of the switch's channel, and out takes the highest of the remaining tracks. Every shield trunk covers the trunks that it shields with a track pitch to spare at either end, where the cell edge allows, and is tied to its rail through the stubs of the supply contacts beneath it. Switching wires cross the shielded trunks at right angles only, and no Metal3 runs along vbn or vbp.
+Trunks run on Metal2. vbn runs between two vss trunks at the bottom of the channel and vbp between two vdd trunks at its top. out takes the highest track of the switch's channel, nearest the in trunk of delay_cell, which keeps the Metal3 link short. Every shield trunk covers the trunks that it shields with a track pitch to spare at either end, where the cell edge allows, and is tied to its rail through the stubs of the supply contacts beneath it. Switching wires cross the shielded trunks at right angles only, and no Metal3 runs along vbn or vbp.
 
 ## Results
 
-The extracted netlists are those of `signoff run signoff/dll_sg13g2.toml --only drc,lvs,pex,lef` (build/signoff/dll_sg13g2/netlists/), and the sizes are the SIZE lines of the LEF views. The first pair is the pair as first drawn in a 9.405 um row, built from the project's earlier version and run the same way.
+The extracted netlists are those of `signoff run signoff/dll_sg13g2.toml --only drc,lvs,pex,lef` (build/signoff/dll_sg13g2/netlists/), and the sizes are the SIZE lines of the LEF views. The first pair is the pair as first drawn in a 9.405 um row, built from the project's earlier version and run the same way. The channel inputs are the pair of the 26.83 um row with prev and ref on a shared track between vss trunks in the switch's channel, which this drawing replaces.
 
-| Cell | Devices, first pair | Devices | Size, first pair (um) | Size (um) | Area (um2) |
-|---|---|---|---|---|---|
-| rotation_switch | 22 | 12 | 14.025 x 9.405 | 7.995 x 26.830 | 214.5 |
-| delay_cell | 54 | 18 | 21.060 x 9.405 | 10.950 x 26.830 | 293.8 |
-| line_pair | 76 | 30 | 35.085 x 9.405 | 18.945 x 26.830 | 508.3 |
+| Cell | Devices, first pair | Devices | Size, first pair (um) | Size, channel inputs (um) | Size (um) | Area (um2) |
+|---|---|---|---|---|---|---|
+| rotation_switch | 22 | 12 | 14.025 x 9.405 | 7.995 x 26.830 | 9.030 x 26.830 | 242.3 |
+| delay_cell | 54 | 18 | 21.060 x 9.405 | 10.950 x 26.830 | 10.950 x 26.830 | 293.8 |
+| line_pair | 76 | 30 | 35.085 x 9.405 | 18.945 x 26.830 | 19.980 x 26.830 | 536.1 |
 
-Ten pairs in the line take about 5080 um2 at this size, against about 3300 um2 that the area budget of the block gives the line.
+The links and the move of the selt inverter widen the switch by 1.035 um. Ten pairs in the line take about 5360 um2 at this size, against about 3300 um2 that the area budget of the block gives the line.
 
 Coupling between nets of the extracted line_pair, summed over its wiring capacitors (mid is both the switch output and the cell input, and tap is the cell output):
 
-| Nets | First pair (fF) | Redrawn pair (fF) |
-|---|---|---|
-| vbn, mid | 0.059 | 0.007 |
-| vbn, n1 | 1.681 | 0.075 |
-| vbn, tap | 0.005 | 0.011 |
-| vbp, mid | 0.036 | 0.007 |
-| vbp, n1 | 0.027 | 0.072 |
-| vbp, tap | 0.004 | 0.011 |
-| vbn, vbp | 1.994 | 0.025 |
-| ref, mid | 4.288 | 2.276 |
-| prev, mid | 3.903 | 2.235 |
+| Nets | First pair (fF) | Channel inputs (fF) | Outward inputs (fF) |
+|---|---|---|---|
+| vbn, mid | 0.059 | 0.007 | 0.007 |
+| vbn, n1 | 1.681 | 0.075 | 0.075 |
+| vbn, tap | 0.005 | 0.011 | 0.011 |
+| vbp, mid | 0.036 | 0.007 | 0.007 |
+| vbp, n1 | 0.027 | 0.072 | 0.072 |
+| vbp, tap | 0.004 | 0.011 | 0.011 |
+| vbn, vbp | 1.994 | 0.025 | 0.025 |
+| ref, mid | 4.288 | 2.276 | 0.268 |
+| prev, mid | 3.903 | 2.235 | 0.235 |
+| ref, prev | not extracted | 0.658 | 0.293 |
+| ref, selt | not extracted | 0.113 | 0.232 |
+| ref, selb | not extracted | 0.167 | 0.204 |
+| prev, selt | not extracted | 0.306 | 0.098 |
+| prev, selb | not extracted | 0.129 | 0.233 |
 
-The coupling that remains between ref and mid lies in the gate pairs themselves. In each strip the out column stands between two ref columns, and these columns cross the channel side by side to their trunks. prev sees the same at the mirrored pair.
+rotation_switch alone gives 0.234 fF from out to each input. Magic extractions of the switch with single shapes removed put about 0.08 fF of it on the link, 0.07 fF on the out stubs inside the strips, 0.05 fF on the input stubs and 0.015 fF on the outward trunks. These shares overlap where two of the shapes face each other. In line_pair ref gains another 0.034 fF from the Metal3 link of mid, which runs over the ref half of the switch. Of the 0.29 fF between ref and prev, 0.13 fF lies between the two inner input columns, which face each other across the 0.69 um between the gate pairs.
 
-From `signoff sim signoff/dll_sg13g2.toml cell_fast --corner ss_hot` and `--corner tt`, with the ideal bias of the bench (vctrl = vdd - 0.3 V for delay_fast_ps, 0.6 V for the others). The analysis times come from the run logs of three runs of each pair, taken in turns on a shared machine.
+The wiring capacitance of the pair drops from 60.5 fF to 54.5 fF, and the wiring on mid from 7.2 fF to 3.3 fF.
 
-| Figure | ss_hot, first pair | ss_hot | tt, first pair | tt |
+## Bench figures
+
+From `signoff sim signoff/dll_sg13g2.toml cell_fast --corner C --out build/signoff/sim_C` for every corner, on the channel inputs and on this drawing, with the bench that drives ref at position-4 timing and applies the planned bias_gen transfer behind 2 kOhm. Each entry gives the channel inputs first. The analysis times are the Total analysis time of each run log, with three runs at a time on a shared machine and ss_cold alone.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| delay_fast_ps | 195.97 | 182.26 | 118.41 | 111.14 |
-| switch_skew_ps | 0.315 | 0.083 | 0.236 | 0.079 |
-| rise_fall_pct | 0.18 | 2.60 | 0.83 | 0.84 |
-| analysis time (s) | 13.2 to 14.8 | 4.7 to 6.2 | 7.8 to 13.7 | 4.1 to 4.7 |
+| delay_fast_ps | 104.49 / 100.15 | 164.27 / 157.15 | 69.26 / 66.59 | 172.35 / 164.09 |
+| switch_skew_ps | 3.547 / 0.617 | 4.646 / 0.778 | 2.886 / 0.893 | 5.053 / 1.086 |
+| live_ref_change_ps | 4.510 / 1.183 | 6.380 / 0.573 | 2.537 / 1.205 | 8.914 / 0.679 |
+| live_ref_rise_ps | 4.510 / 0.074 | 6.380 / 0.573 | 1.847 / -0.781 | 8.914 / 0.679 |
+| live_ref_fall_ps | 2.352 / 1.183 | 1.639 / 0.438 | 2.537 / 1.205 | 0.880 / 0.311 |
+| rise_fall_lock_pct | 1.24 / 2.88 | 2.87 / 0.44 | 4.43 / 5.09 | 5.74 / 2.09 |
+| rise_fall_fast_pct | 3.95 / 2.58 | 5.28 / 3.98 | 1.33 / 0.96 | 7.69 / 5.72 |
+| analysis time (s) | 28.4 / 21.9 | 28.8 / 25.3 | 27.2 / 22.7 | 32.2 / 26.5 |
 
-The bench holds nine pairs and twelve buffer devices, 696 devices after extraction for the first pair and 282 for the redrawn one.
+The rows switch_path_skew (0.4 ps) and prev_delay_live_ref (0.2 ps) still miss at every corner. cell_rise_fall (5 %) still misses at ss_cold and now misses at ff_cold too. The delay at the fast end drops by 4 to 8 ps, because the fast chain also runs with ref live.
 
-The redrawn pair is faster in the middle of the window too. The schematic netlists alone, run with `spectral-taps characterize designs/ihp_sg13g2.toml build/spice/rotation_switch.spice build/spice/delay_cell.spice --corner tt --corner ss_hot --vctrl 0.6 --vctrl 0.78`, give rise / fall in ps:
+What remains of the live-ref change is no longer the wiring alone. In scratch copies of the decks with the 2 kOhm bias resistors set to 1 Ohm, live_ref_rise_ps and live_ref_fall_ps become 0.86 and 0.18 ps at tt, 0.98 and -0.01 ps at ss_hot, 0.28 and 0.12 ps at ff_cold and 1.28 and -0.09 ps at ss_cold. With ideal bias the remaining coupling slows the rising edge by up to 1.3 ps, and at tt deleting the ref to mid capacitors takes 0.65 ps of its 0.86 ps and the ref to prev capacitors 0.28 ps. Behind 2 kOhm the kick of the ref driving pair on the shared bias adds about -0.8 ps to the rising and 1.0 to 1.2 ps to the falling edge at tt, with and without the ref capacitors, which makes the falling edge the larger error at tt and ff_cold. At ff_cold the same kick brings rise_fall_lock_pct from 2.52 % with ideal bias to 5.09 %.
+
+The switch skew is a coupling error of the same kind. In the ref chain the unselected prev input switches with ref, and with ideal bias switch_skew_ps is 0.47, 0.28, 0.41 and 0.24 ps at tt, ss_hot, ff_cold and ss_cold.
+
+## Schematic delays
+
+The schematic netlists alone, run with `spectral-taps characterize designs/ihp_sg13g2.toml build/spice/rotation_switch.spice build/spice/delay_cell.spice --corner tt --corner ss_hot --vctrl 0.6 --vctrl 0.78`, give rise / fall in ps for the first finger counts and the row finger counts:
 
 | Point | First finger counts | Row finger counts |
 |---|---|---|
 | tt, 0.60 V | 225.8 / 231.1 | 206.4 / 209.2 |
 | ss_hot, 0.78 V | 166.8 / 167.8 | 171.9 / 167.8 |
 
-The lock points therefore move down the control window. The window and the lock points (Characterization of rotation_switch and delay_cell) were not run again on the redrawn pair.
+The lock points therefore move down the control window. The window and the lock points (Characterization of rotation_switch and delay_cell) were not run again on this drawing.
+
+## Drawings not taken
+
+Each was built and extracted as above, with the coupling to mid given as ref / prev:
+
+- With both inverters on the left and the links between the strips and the bar taps, the coupling is 0.422 / 0.367 fF, because no tap stands between a link and the out stubs.
+- With both inverters on the left and the links beyond the taps, it is 0.370 / 0.235 fF. The ref link then stands 0.26 um from the input tap of delay_cell, which makes the difference, and ref couples 0.28 fF to the tail nodes x1n and x1p of the cell.
+- A link that runs on Metal2 beside the strips and crosses only the channel on Metal1 gives 0.254 / 0.207 fF, but ref to prev rises to 0.366 fF.
+- A vss line between each link and its taps gives 0.184 / 0.152 fF, but adds 1.56 fF from each input to vss and 0.87 um of width.
+- Leaving one contact pitch free between the input and output contacts (three contacts per column) gives 0.249 / 0.216 fF.
+- Another 0.435 um between the two gate pairs halves ref to prev to 0.145 fF and leaves the coupling to mid as it is.
