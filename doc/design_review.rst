@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), three cases that the first simulations of the cells brought up (S4 to S6), and the three findings of the second review round that the cell benches cover (R17 to R19). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, and S4 to S6 from ngspice runs. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch and delay_cell are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
+This table holds the faults found in the design of the DSC timing front end before its cells were built (R1 to R11), three further cases from a second reading of the design (S1 to S3), three cases that the first simulations of the cells brought up (S4 to S6), and the eight findings of the second review round (R12 to R19). R1 to R11 and S1 to S3 came from reading the design and from hand calculation, S4 to S6 from ngspice runs, R12 to R16 from a reading of the changed plan with hand calculation, R17 and R18 from ngspice runs of the built pair with a deck written apart from the project's, and R19 from a run of the built pair at a crossing corner. Each entry gives the failing case, the fix now in the design or the reason there is none, and the test or run that covers it. The crate, the SG13G2 kit description, the cell generator, rotation_switch, delay_cell and line_pair are built and pass DRC, LVS, extraction and the LEF checks in signoff, and every other part is not built yet. An entry is fixed when its test runs and passes, in progress when part of its coverage runs, and open when the part that carries its test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - R4
      - vctrl locks near a rail at ss_hot and 600 MHz, where the pump loses headroom.
      - serious
-     - in progress
+     - fixed in the cell, open for the block
      - cell rows in signoff, delay_cell characterization, lock bench, sizing check
    * - R5
      - Charge sharing in the pump is not budgeted.
@@ -85,7 +85,7 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - S4
      - A cell of four inversions cannot reach T/8 of 600 MHz at ss_hot.
      - serious
-     - fixed in the cell, margin missed
+     - fixed
      - cell_delay_fast_end and cell_delay_fast_margin rows in signoff
    * - S5
      - The delay gain of the line varies about twelvefold between lock points.
@@ -95,22 +95,47 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - S6
      - The ref gate of the switch passed a rising edge 3 ps later than the prev gate.
      - serious
-     - fixed for the gates, row missed
+     - fixed
      - switch_path_skew row in signoff
+   * - R12
+     - A pair of 24 extracted devices loses the shared drains and misses T/8 of 600 MHz at ss_hot.
+     - serious
+     - fixed
+     - pair_devices and cell_delay_fast_end rows in signoff
+   * - R13
+     - dsc_dll cannot extract to 350 devices.
+     - serious
+     - in progress
+     - device count of each cell at every landing, device budget of the description
+   * - R14
+     - The time table is over 60 minutes even at 350 devices.
+     - serious
+     - open
+     - .ci/run phase times, lock and mc_taps runs at 20 ps against 5 ps
+   * - R15
+     - mc_taps cannot settle a sample in 8 live cycles.
+     - serious
+     - open
+     - settle_error row of mc_taps
+   * - R16
+     - A ref_driver sized as stage 2 drives 2.5 times a tap's load.
+     - serious
+     - open
+     - ramp row of the line bench
    * - R17
      - The ref edge couples into switches that do not select it, and no bench toggled ref.
      - serious
-     - open
-     - prev_delay_live_ref and switch_path_skew rows in signoff
+     - in progress, rows missed
+     - prev_delay_live_ref, ref_delay_live_prev and switch_path_skew rows in signoff
    * - R18
      - Tap edges couple into the bias lines, which the benches drove from ideal sources.
      - moderate
-     - open
+     - fixed in the pair, open for the block
      - cell rows in signoff, lock and mc_taps benches
    * - R19
      - At ss, 1.08 V and -40 C the pair missed T/8 of 600 MHz at the top of the window.
      - serious
-     - fixed in the cell, margin missed
+     - fixed in the cell
      - cell rows in signoff at ss_cold
 
 R1. The delay cell inverts
@@ -143,7 +168,7 @@ R4. Control-voltage headroom
 :Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
 :Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
 :Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
-:Status: In progress at cell level, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at tt, ss_hot, ff_cold and ss_cold through the transfer planned for bias_gen and its 2 kOhm output. At vctrl = vdd - 0.3 V the pair takes 73.5 to 187.2 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) at every corner, and inside the 181.2 ps of the 15 % sizing margin except at ss_cold (stretch row cell_delay_fast_margin, listed as a miss). At vctrl = 0.3 V it takes at least 23.2 ns (row cell_delay_slow_end, at least 359.4 ps), and the lock point of 400 MHz lies at 0.466 to 0.546 V. The window holds until bias_gen itself is built and measured.
+:Status: Fixed in the cell, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at tt, ss_hot, ff_cold and ss_cold through the transfer planned for bias_gen and its 2 kOhm output. At vctrl = vdd - 0.3 V the redrawn pair takes 66.6 to 164.1 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) and inside the 181.2 ps of the 15 % sizing margin at every corner. At vctrl = 0.3 V it takes at least 15.1 ns (row cell_delay_slow_end, at least 359.4 ps). The twelve lock points lie from 0.445 to 0.581 V (`make characterize`, Characterization of rotation_switch and delay_cell). The window holds until bias_gen itself is built and measured.
 
 R5. Charge sharing in the pump
 ------------------------------
@@ -159,7 +184,7 @@ R6. CI time
 :Failing case: The lock bench was counted low, and at 250 ns for every run it takes 34.7 core minutes rather than 28. A fault on a phase_error row that spans three frequencies runs nine points, not six. signoff runs the faults after every other check, each on one core, and the cell list adds up to about 335 transistors. Together these put CI at 54 to 77 minutes on 2 cores.
 :Fix: phase_error is split by frequency and the fault is placed on phase_error_600. A higher loop gain lets the lock bench stop at 80 cycles, and mc_taps settles in 12 cycles and spends two cycles per state with the pump held. The budget now comes to about 50.5 minutes. The cost per transistor is an estimate from a device chain, so the budget is redone from the first extracted runs before the benches are fixed.
 :Covered by: .ci/run, which prints its wall time per phase (build, tests, signoff), and the timing of the first extracted delay_cell transient. The first extracted lock run and mc_taps sample are timed once those benches exist (not built yet), and the times go into a report.
-:Status: In progress. The first extracted transients cost far more than the device chain suggested. The cell_fast bench of signoff, run alone at tt (nine extracted line_pair instances and twelve buffer devices, 156 transistors of the schematic, 696 devices after extraction, 4.1 ns simulated), took 11.9 s of analysis time, 19 ms per schematic transistor and simulated ns, or 4.2 ms per extracted device. The cells are wide multi-finger devices and Magic writes every finger as a device, so the schematic count under-states the netlist, and the budget must be redone in extracted devices before the lock bench is fixed.
+:Status: In progress. The first extracted transients cost far more than the device chain suggested, because Magic writes every finger as a device. The budget is now counted in extracted devices (R13, R14). Measured on 2026-12-20 with `signoff sim signoff/dll_sg13g2.toml cell_fast --corner tt`: the first cell_fast (696 extracted devices, 4.1 ns) took 9.2 and 11.5 s of analysis time, 3.6 ms per extracted device and simulated ns. The cell_fast of the redrawn pair (640 devices in five chains, a lock search of five runs of 1.35 ns and a last run of 2.6 ns) took 32.9 and 37.2 s, 5.9 ms per extracted device and ns, because each search run starts from the operating point and more of the bench switches with ref live. The budget's 3.5 ms per extracted device and ns assumes KLU with a 20 ps step, and the cell benches keep 10 ps. The fourth corner (ss_cold) adds one run of each cell bench. The lock and mc_taps benches are not built yet, so their share is not measured.
 
 R7. SKY130 in the time budget
 -----------------------------
@@ -231,7 +256,7 @@ S4. Four inversions at ss_hot
 :Failing case: With the cell ordered starved, starved, restoring, restoring and the transmission-gate switch in front, the pair took 280.0 ps (rise) and 272.6 ps (fall) at ss_hot with vctrl = 0.78 V, and still 265.7 ps with vctrl at the rail, in the schematic. T/8 of 600 MHz is 208.3 ps, and 181.2 ps with the 15 % sizing margin. Every stage took 50 to 75 ps at 1.08 V and 125 C, and the restoring inverters, driven by slow starved ramps, about 60 ps each, so no sizing of that cell reached 600 MHz or even 500 MHz at ss_hot. The lock_600 row would have failed at ss_hot.
 :Fix: The restoring inverters are removed, and the cell is two current-starved inverters. It still does not invert, and every edge still passes one NMOS-starved and one PMOS-starved transition. Its taps carry starved edges, so ref_driver becomes a starved inverter sized as stage 2, and the feedback buffers and pulse_gen take slow edges at their inputs.
 :Covered by: The rows cell_delay_fast_end (at most 208.3 ps, binding) and cell_delay_fast_margin (at most 181.2 ps, stretch) of the project's configuration, on the extracted switch and cell at every corner.
-:Status: Fixed for 600 MHz. With ideal bias line_pair took 196.0 ps at ss_hot and 0.78 V. Through the planned bias_gen transfer it takes 177.5 ps at ss_hot and 187.2 ps at ss_cold, so the margin of 15 % is met at ss_hot and missed by 6.0 ps at ss_cold, where it stands on the pending list as a miss.
+:Status: Fixed. With ideal bias the first line_pair took 196.0 ps at ss_hot and 0.78 V. The redrawn pair, through the planned bias_gen transfer and ref live, takes 157.2 ps at ss_hot and 164.1 ps at ss_cold, so the margin of 15 % (181.2 ps) is met at every corner.
 
 S5. Delay gain between lock points
 ----------------------------------
@@ -245,30 +270,70 @@ S6. Skew between the gates of the switch
 ----------------------------------------
 
 :Failing case: In state r the reference reaches cell r through the ref gate of its switch, and every other cell takes its edge through a prev gate, so any difference between the two paths stays at position 0 in every state and survives DSC. With sel driven from outside and selb from the cell's inverter, the extracted ref path passed a rising edge 3.1 ps later than the prev path at tt and 5.2 ps later at ss_hot, with vctrl = 0.6 V (falling edge 3.6 and 5.4 ps earlier). The gate that an inverter holds moves with the channel charge of the switch, and the one held from outside does not, so the two paths see different gate drive. The whole budget of position-tied errors is 1 ps at 400 MHz (R3).
-:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. The rising-edge skew drops to 0.18 to 0.32 ps over the corners. What is left comes from the layout, where the ref gate pair stands in two slices of its own. 0.4 ps of the 1 ps budget is given to it.
-:Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, at the 400 MHz lock point, every corner, extracted line_pair).
-:Status: Fixed for the gates, which differ by 0.24 to 0.32 ps at vctrl = 0.6 V and by 0.25 to 0.27 ps at the 400 MHz lock point at tt and ss_cold with the unselected input static. The row now measures the ref path with its unselected prev input switching and the biases behind the planned 2 kOhm, and gives 0.56 to 8.7 ps, so it misses at every corner (R17, R18).
+:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. In the redrawn pair the two gate pairs are also drawn as mirror images about the switch output (Layout of line_pair). 0.4 ps of the 1 ps budget is given to what is left.
+:Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, the unselected input of each path held, at the 400 MHz lock point, every corner, extracted line_pair, planned bias). The effect of the unselected input's edge has rows of its own (R17).
+:Status: Fixed. The row gives 0.025 ps at tt, 0.142 ps at ss_hot, 0.033 ps at ff_cold and 0.170 ps at ss_cold (`signoff sim signoff/dll_sg13g2.toml cell_fast`, Characterization of rotation_switch and delay_cell).
+
+R12. Device budget against the shared drains
+--------------------------------------------
+
+:Failing case: With the wide starving PMOS of stage 2 at four fingers and the pair at 24 extracted devices, at most one of the eight devices that drain onto n1, out and the switch output keeps an even finger count. A single drain carries 0.91 and 0.75 fF/um against 0.66 and 0.55 fF/um shared, so out gains 6.4 fF (15 %), the switch output 5.0 fF (21 %) and n1 1.6 fF. The pair slows by about 11 %, and the 196.0 ps at ss_hot and 0.78 V would become about 218 ps, past 208.3 ps.
+:Fix: The description gives W and L only, and the generator chooses every finger count from W and the finger width of the line's row (9.6 um NMOS, 10.2 um PMOS). The eight devices that drain onto switching nodes keep two fingers on a shared drain, and the starving devices, select inverters and decoupling devices take the fewest fingers the row allows. The row is raised from 9.405 to 26.830 um, and the pair may extract to 30 devices.
+:Covered by: The row pair_devices (at most 30 extracted devices of line_pair, from `spectral-taps devices` on the netlist that signoff extracts, with tests at 30 and 31 devices and on empty and garbled netlists), cell_delay_fast_end at every corner, and the finger tests of the generator.
+:Status: Fixed. line_pair extracts to 30 devices (rotation_switch 12, delay_cell 18, against 22 and 54 before). At ss_hot and vctrl = 0.78 V the redrawn pair took 182.3 ps with ideal bias, against 196.0 ps before, and 157.2 ps through the planned bias.
+
+R13. Block device count
+-----------------------
+
+:Failing case: Ten pairs at 24 devices make 240, pulse_gen 80 and feedback_mux at least 36, so 356 before the PFD with its mask, the pump with its follower, bias_gen and ref_driver, which need at least 60 more. dsc_dll cannot extract to 350 devices.
+:Fix: The budget is counted cell by cell, 480 devices for dsc_dll with pairs at 30. The block description holds each cell's budget as it is built.
+:Covered by: The device budget of the block description, which `spectral-taps devices` checks, and the extracted device count of each cell reported at every landing.
+:Status: In progress. line_pair holds its 30. The other cells are not built yet.
+
+R14. Time table
+---------------
+
+:Failing case: The faults run last, each on one core, and phase_error_600 alone simulates 250 ns after a rebuild and extraction on the same core. A phase cannot end before its longest job, and the table summed to 59.6 minutes before any rebuild.
+:Fix: Each phase is counted as the larger of its core time over the cores and its longest job. The lock and mc_taps benches run with KLU and a 20 ps step limit, which took 0.65 of the time at 10 ps and moved a difference of two paths by 0.002 ps. Every landing reports its phase times, and the device and cycle counts are cut first when the measured total passes 50 minutes on 2 cores.
+:Covered by: .ci/run's phase times, and one lock run and one mc_taps sample compared at 20 ps and 5 ps (not built yet).
+:Status: Open. The phase times of this landing are in its closing note; the lock and mc_taps benches are not built yet.
+
+R15. Settling of an mc_taps sample
+----------------------------------
+
+:Failing case: The line holds no edge at the start. Without the start-up mask the first reference edge pumps for a whole period, and 2.5 to 62 ps remain after seven corrections at gains of 0.6 to 0.3. With the mask armed six corrections remain, and a sample that starts 50 ps off needs a gain of 0.48 to end within 1 ps. The held sweep freezes what remains as a static phase error, which by itself exceeds the 1 ps position budget.
+:Fix: Two cycles with the pump held while the line fills, then seven live cycles with a loop gain of at least 0.5 at tt and 400 MHz, and a row on settle_error_ps at 0.2 ps.
+:Covered by: The settle_error_ps row of mc_taps in every sample (not built yet).
+:Status: Open.
+
+R16. Load of ref_driver
+-----------------------
+
+:Failing case: ref_line carries the ref-side diffusion of all eight ref gates (74 fF), the selected switch output and cell input (24 fF) and the driver's drains, about 108 fF before the wire, against 43 fF on a tap. Driven with stage 2's current it ramps about 2.5 times as slowly, and only the position-0 cell sees that ramp. The pair's delay depends on its input edge, so 1 % of the ramp difference is 3 ps at position 0, which puts the median H2 gain near 13 dB.
+:Fix: ref_driver is sized for the extracted ref_line load, or each switch gets a local driver with a replica in the dummy path.
+:Covered by: A row of the line bench that compares the ramp at the selected switch's ref input with a tap's ramp at a prev input, at every corner (not built yet).
+:Status: Open.
 
 R17. Reference coupling into unselected switches
 ------------------------------------------------
 
-:Failing case: Every bench held the unselected input of a switch at vss. Extraction gives 4.3 fF of wiring from the switch output to its ref input, and at position 4 the opposite ref edge arrives while the cell switches. The error stays with the position, so DSC cannot cancel it.
-:Fix: Every bench toggles ref at its real timing, and the ref input is routed away from the switch output or shielded.
-:Covered by: The row prev_delay_live_ref (at most 0.2 ps of the 1 ps budget of R3), and switch_path_skew with the unselected prev input switching, both in cell_fast at every corner.
-:Status: Open. On the landed pair the opposite ref edge moves the prev path by 8.2 to 18.7 ps at the 400 MHz lock point. With ideal bias 3.5 to 9.4 ps of it comes through the switch at tt and ss_cold, and the rest is the kick of the ref driving pair on the shared bias (R18). Moving the ref edges by T/4 leaves at most 0.27 ps (Characterization of rotation_switch and delay_cell, Sign-off benches).
+:Failing case: Every bench held the unselected input of a switch at vss. The first pair had 4.3 fF of extracted coupling from the switch output to its ref input. At position 4 the opposite ref edge arrives while the cell switches, and at position 0 the last tap, locked to ref, switches with the ref edge that the cell takes. Both errors stay with their position, so DSC cannot cancel them.
+:Fix: Every cell bench toggles ref at its real timing, and the switch inputs leave their gate pairs on the side away from the channel, with the input contacts in the half of each finger away from the channel and the output contacts in the half next to it. Three drawings were run: the first pair (4.29 fF from ref to the switch output), the redrawn pair with its inputs in the channel (2.28 fF, 2.5 to 9.2 ps at position 4 and 3.1 to 5.3 ps at position 0), and the inputs away from the channel (0.27 fF, 0.58 to 1.19 ps and 0.64 to 1.29 ps). On the second drawing, deleting the four extracted capacitors between ref and the switch output in a copy of the ss_hot deck took the position-4 change from 6.4 to 0.1 ps. On the third, the coupling left moves the rising edge by 0.28 to 1.28 ps with an ideal bias, and behind 2 kOhm the kick of the ref driving pair adds about -0.8 ps to the rising edge and 1.0 to 1.2 ps to the falling edge (R18). A switch whose unselected input cannot reach its output, or a reference whose falling edge misses the switching positions, would remove the rest; neither is designed yet.
+:Covered by: The rows prev_delay_live_ref (position 4) and ref_delay_live_prev (position 0) of cell_fast, at most 0.2 ps each of the 1 ps budget of R3, at every corner. Both are stretch rows and stand on the pending list as misses with their best figures. switch_path_skew holds the gates themselves (S6).
+:Status: In progress, rows missed. prev_delay_live_ref gives 1.18, 0.58, 1.19 and 0.65 ps and ref_delay_live_prev 0.64, 0.91, 0.87 and 1.29 ps at tt, ss_hot, ff_cold and ss_cold.
 
 R18. Tap edges in the bias lines
 --------------------------------
 
-:Failing case: In line_pair, n1 runs beside vbn with 1.7 fF of coupling, and vbn and vbp are neighbours with 2.0 fF. With ideal bias sources no bench could see a tap edge kick a bias that ten pairs share.
-:Fix: The bias lines are shielded by supply tracks and decoupled in every pair, and the cell benches drive the biases through the output impedance planned for bias_gen until it exists.
-:Covered by: The cell rows, which apply the planned transfer through 2 kOhm to one bias net per chain of four pairs, and later the lock and mc_taps benches with bias_gen.
-:Status: Open. The landed pair has neither shield nor decoupling. Behind 2 kOhm two driving pairs that switch together turn the skew of the ref path from 4.9 ps fast to 6.9 ps slow at tt, and the kick of the ref driving pair changes the prev path by a further -4.2 ps on the rising edge and 10.5 ps on the falling edge at tt.
+:Failing case: In the first line_pair n1 ran beside vbn with 1.7 fF of coupling, and vbn and vbp were neighbours with 2.0 fF. With ideal bias sources no bench could see a tap edge kick a bias that ten pairs share.
+:Fix: vbn runs between two vss trunks and vbp between two vdd trunks in every pair, and every pair decouples vbn with mn_decap (9.6/1.0 um) and vbp with mp_decap (10.2/1.0 um). The cell benches drive the biases through the 2 kOhm planned for bias_gen, one bias net per chain of four pairs (Planned transfer and output impedance of bias_gen).
+:Covered by: The cell rows, which run with that source impedance, and later the lock and mc_taps benches with bias_gen.
+:Status: Fixed in the pair, open for the block. The extracted coupling from n1 to vbn fell from 1.681 to 0.075 fF and from vbn to vbp from 1.994 to 0.025 fF. In a copy of the ss_hot deck of the second drawing an ideal bias changed the live-ref figure by less than 0.4 ps, against 6.4 ps in all. Behind 2 kOhm the ref driving pair still adds about 1 ps to the falling edge of the prev path at position 4 (R17).
 
 R19. The fast end at the slow cold crossing
 -------------------------------------------
 
-:Failing case: At ss, 1.08 V and -40 C the landed pair took 226.3 ps at vctrl = 0.78 V with ideal bias, past T/8 of 600 MHz (208.3 ps), while it took 196.0 ps at ss_hot.
-:Fix: bias_gen maps the control window onto biases that reach the rails, and ss_cold is a corner of the project's configuration, so every row holds there too.
-:Covered by: The cell rows at ss_cold.
-:Status: Fixed for 600 MHz in the cell. Through the planned transfer the pair takes 187.2 ps at ss_cold (row cell_delay_fast_end), and the 15 % margin is missed by 6.0 ps. At ss_cold the rows switch_path_skew, cell_rise_fall and prev_delay_live_ref miss (R17, R18).
+:Failing case: At ss, 1.08 V and -40 C the first pair took 226.3 ps at vctrl = 0.78 V with ideal bias, past T/8 of 600 MHz (208.3 ps), while it took 196.0 ps at ss_hot. At this supply the cold corner is the slow one.
+:Fix: bias_gen maps the control window onto biases that reach the rails, and ss_cold is a corner of the project's configuration and of the kit description, so every row and the characterization hold there too.
+:Covered by: The cell rows at ss_cold, and `make characterize` at four corners.
+:Status: Fixed in the cell. Through the planned transfer the redrawn pair takes 164.1 ps at ss_cold and 0.78 V (row cell_delay_fast_end), inside the 181.2 ps of the sizing margin, and every binding cell row holds there. Its lock points lie at 0.524, 0.547 and 0.581 V. The other crossings are not run yet (pending row todo:run:crossings).
