@@ -11,7 +11,7 @@ The crate writes one SPICE subcircuit, one GDS and one LEF for every cell. Every
 | `make` | builds the crate and writes every cell's netlist, GDS and LEF into build/ (the main job) |
 | `make check` | runs the crate's tests, builds the cells, prints the open rows of signoff/pending and runs `signoff run signoff/dll_sg13g2.toml` (the test command) |
 
-Only a run whose last line is SIGNOFF PASS is signed off. The spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built, and a run in which nothing else fails ends with SIGNOFF OPEN and exit status 0. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off. Today `make check` ends with SIGNOFF FAIL, because the cell rows switch_path_skew, cell_rise_fall and prev_delay_live_ref miss on the landed line_pair now that the cell benches toggle ref and apply the planned bias_gen transfer (Characterization of rotation_switch and delay_cell, Sign-off benches).
+Only a run whose last line is SIGNOFF PASS is signed off. The spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built, and a run in which nothing else fails ends with SIGNOFF OPEN and exit status 0. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off. Today `make check` ends with SIGNOFF OPEN. The two stretch rows on the live inputs of the switch, prev_delay_live_ref and ref_delay_live_prev, miss and stand on the pending list with their best figures (Characterization of rotation_switch and delay_cell, Live inputs of the switch).
 
 ### Tools
 
@@ -30,15 +30,13 @@ Crates come from crates.io through Cargo.lock, into build/cargo-home when .ci/ru
 
 ### Run times
 
-Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 0,1`) and an empty HOME, and `make characterize` run afterwards in the same clone on all 8 cores:
+Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 0,1`) and an empty HOME, and `make characterize` run in the work tree with JOBS=4 while other jobs shared the machine:
 
 | Command | Wall time |
 |---|---|
-| `make` | 69 s, most of it fetching and compiling the crates |
-| `make check` | 145 s after `make`: 64 s of tests, 81 s of sign-off |
-| `make characterize` | 9 min 36 s, three corners at once; the points at vctrl = 0.30 V take most of it |
-
-These times were taken before the cell benches toggled ref and applied the planned bias_gen transfer, which made cell_fast about eight times and cell_slow about twice as costly. With the present benches, `signoff run -j 3 signoff/dll_sg13g2.toml` took 152 s of wall time on 2026-12-20, on the 8-core machine shared with other jobs. .ci/run has not been timed again.
+| `make` | RUN_BUILD |
+| `make check` | RUN_CHECK |
+| `make characterize` | 3 min 46 s, four corners at once; the points at vctrl = 0.30 V take most of it |
 
 ### Results
 
@@ -56,7 +54,7 @@ These times were taken before the cell benches toggled ref and applied the plann
 |---|---|
 | `make test` | the crate's tests, run again whenever a source, test, bench or description has changed |
 | `make pending` | prints the open rows of signoff/pending |
-| `make characterize` | delay of rotation_switch plus delay_cell against the control voltage at the kit's corners, on the netlists that signoff extracts; `JOBS=N` sets how many corners run at once (default: the number of cores) |
+| `make characterize` | delay of rotation_switch plus delay_cell against the control voltage and the lock points at the kit's four corners, on the netlists that signoff extracts; `JOBS=N` sets how many corners run at once (default: the number of cores) |
 
 ## Command line
 
@@ -71,7 +69,7 @@ spectral-taps characterize DESCRIPTION NETLIST... [--corner NAME]... [--vctrl VO
                            [--stages] [--starving-scale FACTOR] [--out FILE] [--run-dir FOLDER]
 ```
 
-runs benches/cell_delay.sp on netlists that define rotation_switch and delay_cell, and writes the rising and falling delay of one switch and cell pair against vctrl into FILE (build/cell_delay/cell_delay.txt by default). The corners, supplies, temperatures and model sections come from the kit description of DESCRIPTION. Without --vctrl the control window runs from 0.30 V to vdd - 0.30 V in 50 mV steps. Each corner steps down the window in its own run folders (FOLDER/CORNER/vctrl_X.XXX, each with its deck.spice, .spiceinit and ngspice.log), and --jobs corners run at once. The half period of a point is 1 ns times a power of two, at least four times the longest delay of the point before, and it is doubled until the output tap has settled, at most eight times (256 ns). --stages adds the delay of the switch and of each stage of delay_cell, through its internal nets n1, n2 and so on. --starving-scale writes a copy of the netlist with the starving devices of delay_cell scaled by FACTOR into FOLDER/netlists/ and runs that copy. A scaled device keeps its finger count while every finger stays between 0.30 um and the row's finger width in DESCRIPTION, and otherwise takes the smallest odd count that fits. A missing or garbled netlist, an ngspice error, a failed measure, a point that does not settle and a delay that is not positive (an inverting cell) end the command with an error, and no table is written.
+runs benches/cell_delay.sp on netlists that define rotation_switch and delay_cell, and writes the rising and falling delay of one switch and cell pair against vctrl into FILE (build/cell_delay/cell_delay.txt by default). The biases follow vctrl through the transfer and 2 kOhm planned for bias_gen, and ref toggles against the pair's input as at position 4. The corners, supplies, temperatures and model sections come from the kit description of DESCRIPTION. Without --vctrl the control window runs from 0.30 V to vdd - 0.30 V in 50 mV steps. Each corner steps down the window in its own run folders (FOLDER/CORNER/vctrl_X.XXX, each with its deck.spice, .spiceinit and ngspice.log), and --jobs corners run at once. The half period of a point is 1 ns times a power of two, at least four times the longest delay of the point before, and it is doubled until the output tap has settled, at most eight times (256 ns). Below the first point slower than 10 ns no point is run, and the table says so. For each reference frequency of the description (the lowest, the highest and their mean) the table gives the lock point, where the rising delay is T/8, found by three secant steps from the two points that bracket it, with the delay gain there; a lock point that is not within 0.5 % of T/8 after those steps is an error. --stages adds the delay of the switch and of each stage of delay_cell, through its internal nets n1, n2 and so on. --starving-scale writes a copy of the netlist with the starving devices of delay_cell scaled by FACTOR into FOLDER/netlists/ and runs that copy. A scaled device keeps its finger count while every finger stays between 0.30 um and the row's finger width in DESCRIPTION, and otherwise takes the smallest odd count that fits. A missing or garbled netlist, an ngspice error, a failed measure, a point that does not settle and a delay that is not positive (an inverting cell) end the command with an error, and no table is written.
 
 ```
 spectral-taps deck DESCRIPTION DECK FOLDER
