@@ -104,27 +104,33 @@ fn rise_fall_is_the_quiet_chain_at_the_lock_point_in_either_sense() {
     }
 }
 
+/// The figure `live` is the larger change of the two edges, rise and fall each run as the larger.
+fn larger_edge(live: &str, cases: [(Pair, &str, bool); 2]) -> Vec<Output> {
+    let mut outputs = Vec::new();
+    for (pair, name, rise_is_larger) in cases {
+        let output = fast(pair, name);
+        let rise = value(&output, &format!("{live}_rise_ps"));
+        let fall = value(&output, &format!("{live}_fall_ps"));
+        assert_eq!(rise.abs() > fall.abs(), rise_is_larger, "{name}: {rise} / {fall}");
+        assert!((value(&output, &format!("{live}_change_ps")) - rise.abs().max(fall.abs())).abs() < 1e-3, "{name}");
+        outputs.push(output);
+    }
+    outputs
+}
+
 #[test]
 fn live_prev_change_takes_the_larger_edge() {
-    for (fall_gain, name, rise_is_larger) in [(60e-6, "prev_rise_larger", true), (30e-6, "prev_fall_larger", false)] {
-        let output = fast(Pair { fall_gain, coupling_prev: 0.5e-15, ..EVEN }, name);
-        let rise = value(&output, "live_prev_rise_ps");
-        let fall = value(&output, "live_prev_fall_ps");
-        assert_eq!(rise.abs() > fall.abs(), rise_is_larger, "{name}: {rise} / {fall}");
-        assert!((value(&output, "live_prev_change_ps") - rise.abs().max(fall.abs())).abs() < 1e-3, "{name}");
-        assert!(value(&output, "live_ref_change_ps") < 0.01, "{name}");
+    let prev = |fall_gain| Pair { fall_gain, coupling_prev: 0.5e-15, ..EVEN };
+    for output in larger_edge("live_prev", [(prev(60e-6), "prev_rise_larger", true), (prev(30e-6), "prev_fall_larger", false)]) {
+        assert!(value(&output, "live_ref_change_ps") < 0.01);
     }
 }
 
 #[test]
 fn live_ref_change_takes_the_larger_edge() {
-    for (fall_gain, name, rise_is_larger) in [(30e-6, "rise_larger", true), (60e-6, "fall_larger", false)] {
-        let output = fast(Pair { fall_gain, coupling: 0.5e-15, ..EVEN }, name);
-        let rise = value(&output, "live_ref_rise_ps");
-        let fall = value(&output, "live_ref_fall_ps");
-        assert_eq!(rise.abs() > fall.abs(), rise_is_larger, "{name}: {rise} / {fall}");
-        assert!((value(&output, "live_ref_change_ps") - rise.abs().max(fall.abs())).abs() < 1e-3, "{name}");
-        assert!(value(&output, "switch_skew_ps") > 1.0, "{name}");
+    let reference = |fall_gain| Pair { fall_gain, coupling: 0.5e-15, ..EVEN };
+    for output in larger_edge("live_ref", [(reference(30e-6), "rise_larger", true), (reference(60e-6), "fall_larger", false)]) {
+        assert!(value(&output, "switch_skew_ps") > 1.0);
     }
 }
 
