@@ -337,11 +337,11 @@ fn ref_and_prev_gates_are_mirror_images_about_the_output() {
     let (layouts, _) = drawn(&description());
     let switch = &layouts[0];
     let out = trunk(switch, "out");
-    let axis = (out.x0 + out.x1) / 2;
+    let twice_axis = out.x0 + out.x1;
     let pin = |net: &str| switch.pins.iter().find(|pin| pin.net == net).unwrap().rect.clone();
     let (prev, reference) = (pin("prev"), pin("ref"));
     assert_eq!(prev.y0, reference.y0);
-    assert_eq!((axis - prev.x1, axis - prev.x0), (reference.x0 - axis, reference.x1 - axis));
+    assert_eq!((twice_axis - prev.x1, twice_axis - prev.x0), (reference.x0, reference.x1));
 
     // every shape of the two gate pairs and their outward wiring against its mirror image; the
     // gate taps in the channel take selt and selb in opposite order and are left out
@@ -360,8 +360,46 @@ fn ref_and_prev_gates_are_mirror_images_about_the_output() {
         .collect();
     assert!(shapes.len() > 60, "{} shapes", shapes.len());
     for rect in &shapes {
-        let mirrored = Rect { x0: 2 * axis - rect.x1, x1: 2 * axis - rect.x0, ..(*rect).clone() };
+        let mirrored = Rect { x0: twice_axis - rect.x1, x1: twice_axis - rect.x0, ..(*rect).clone() };
         assert!(shapes.iter().any(|other| **other == mirrored), "{rect:?} has no mirror image");
+    }
+}
+
+#[test]
+fn free_columns_part_the_gate_pairs() {
+    // the ref pair stands one free column (0.435 um) from the prev pair
+    let kit = kit();
+    let (circuit, mut floorplan) = cells::build(&description(), "rotation_switch").unwrap();
+    assert_eq!(floorplan.slices[2].pmos[0].device, "mp_ref");
+    assert_eq!(floorplan.slices[2].gap_columns, 1);
+    let mut inner = Vec::new();
+    for columns in [0, 1, 2] {
+        floorplan.slices[2].gap_columns = columns;
+        let layout = draw(&kit, &circuit, &floorplan, None).unwrap();
+        let strips: Vec<&Rect> = on_layer(&layout, "activ").into_iter().filter(|rect| rect.width() < layout.width / 2).collect();
+        let out = trunk(&layout, "out");
+        let middle = (out.x0 + out.x1) / 2;
+        let left = strips.iter().filter(|strip| strip.x1 < middle).map(|strip| strip.x1).max().unwrap();
+        let right = strips.iter().filter(|strip| strip.x0 > middle).map(|strip| strip.x0).min().unwrap();
+        inner.push((right - left, layout.width));
+    }
+    assert_eq!(inner[1].0 - inner[0].0, 435);
+    assert_eq!(inner[2].0 - inner[1].0, 435);
+    assert_eq!(inner[1].1 - inner[0].1, 435);
+    assert_eq!(inner[2].1 - inner[1].1, 435);
+}
+
+#[test]
+fn decoupling_gates_take_the_described_length() {
+    for (from, to, length) in [("l = 2.0 }", "l = 2.0 }", 2000), ("l = 2.0 }", "l = 3.0 }", 3000)] {
+        let (circuit, floorplan) = cells::build(&landed_with(from, to), "delay_cell").unwrap();
+        let layout = draw(&kit(), &circuit, &floorplan, None).unwrap();
+        let actives = on_layer(&layout, "activ");
+        let gates = on_layer(&layout, "gatpoly")
+            .into_iter()
+            .filter(|poly| poly.width() == length && actives.iter().any(|active| overlap((poly.x0, poly.x1), (active.x0, active.x1)) && overlap((poly.y0, poly.y1), (active.y0, active.y1))))
+            .count();
+        assert_eq!(gates, 2, "gates of {length} nm");
     }
 }
 

@@ -86,6 +86,8 @@ fn rotation_switch(description: &Description) -> Result<(Circuit, Floorplan)> {
     let mut reference = devices.slice("mp_ref", "mn_ref", Side::Right);
     prev.split_taps = true;
     reference.split_taps = true;
+    // a free column between the pairs halves the coupling of their facing input columns
+    reference.gap_columns = 1;
     // the select inverters close the cell at both ends, each with its supply column facing the
     // link of the gate pair beside it, and the selt inverter keeps the ref link off the input
     // taps of delay_cell

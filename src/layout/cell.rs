@@ -35,6 +35,8 @@ pub struct Slice {
     /// the PMOS bar and the NMOS bar tapped in columns of their own, PMOS nearer the strips, so
     /// that their trunks may lie in either order
     pub split_taps: bool,
+    /// free columns between this slice and the one before it
+    pub gap_columns: u32,
 }
 
 /// A net whose trunk runs between trunks of a supply, on both sides and over its whole length.
@@ -715,9 +717,10 @@ fn place(circuit: &Circuit, strips: &[Vec<Strip>], slices: &[Slice], rules: &Rul
         ends.extend([pmos_tap, nmos_tap].into_iter().flatten().map(|tap| (tap, Item::Tap)));
         ends.extend(link.map(|x| (x, Item::Link)));
         let mut origin = ends.iter().map(|&(offset, item)| margin(item) - offset).max().unwrap_or(0);
+        let gap = slice.gap_columns as i64 * rules.column;
         for &(offset, item) in &ends {
             for &(x, before) in &placed {
-                origin = origin.max(x + spacing(before, item) - offset);
+                origin = origin.max(x + spacing(before, item) + gap - offset);
             }
         }
         let origin = rules.snap(origin);
