@@ -24,8 +24,8 @@ W divided by the finger count must lie on the kit's 5 nm grid, or the drawn widt
 | delay_cell | mn_bias1 | starving | 9.52 | 0.13 | 1 | 9.52 |
 | delay_cell | mp_bias2 | starving | 30.60 | 0.13 | 3 | 10.20 |
 | delay_cell | mn_bias2 | starving | 19.15 | 0.13 | 2 | 9.575 |
-| delay_cell | mn_decap (gate vbn, drain and source vss) | decoupling | 9.60 | 1.00 | 1 | 9.60 |
-| delay_cell | mp_decap (gate vbp, drain and source vdd) | decoupling | 10.20 | 1.00 | 1 | 10.20 |
+| delay_cell | mn_decap (gate vbn, drain and source vss) | decoupling | 9.60 | 2.00 | 1 | 9.60 |
+| delay_cell | mp_decap (gate vbp, drain and source vdd) | decoupling | 10.20 | 2.00 | 1 | 10.20 |
 
 rotation_switch holds 12 fingers and delay_cell 18.
 
@@ -35,7 +35,7 @@ Each cell is a row of slices, each a PMOS strip over an NMOS strip with their ga
 
 delay_cell holds, from left to right, the stage-1 inverter (mp1, mn1), the stage-1 starving devices, the stage-2 inverter (mp2, mn2), the stage-2 starving devices and the decoupling devices. The inverters are tapped on their input side, which keeps n1 short, and the tail nodes x1p, x1n, x2p and x2n run through the channel.
 
-rotation_switch holds, from left to right, the selb inverter, the prev gate pair, the ref gate pair and the selt inverter. The ref pair is the mirror image of the prev pair about the switch output, and the Metal3 link to the cell leaves the out trunk on that axis. Each pair is tapped on its outer side. The PMOS and NMOS gates of the two pairs take selt and selb in opposite order, so the PMOS bar is tapped next to the strips and the NMOS bar one column further out, and the selt and selb trunks never cross. The selb inverter is drawn with its source on the right, so both inverters turn a supply column towards the gate pair beside them.
+rotation_switch holds, from left to right, the selb inverter, the prev gate pair, the ref gate pair and the selt inverter. The ref pair is the mirror image of the prev pair about the switch output, and the Metal3 link to the cell leaves the out trunk on that axis. One free column (0.435 um) parts the two pairs, which halves the coupling between their facing input columns. The axis then falls halfway between two grid points, and the link leaves the out trunk 2.5 nm to the prev side of it. Each pair is tapped on its outer side. The PMOS and NMOS gates of the two pairs take selt and selb in opposite order, so the PMOS bar is tapped next to the strips and the NMOS bar one column further out, and the selt and selb trunks never cross. The selb inverter is drawn with its source on the right, so both inverters turn a supply column towards the gate pair beside them.
 
 Each strip of a starving device ends in a floating poly line on field oxide at both ends, with the gate length of the device. Its centre lies 0.54 um from the centre of the outer gate, the gate pitch of 0.51 um plus the 0.03 um that the space from poly to active (Gat.d) asks for. The line stops 0.18 um short of the gate bar.
 
@@ -57,38 +57,38 @@ The extracted netlists are those of `signoff run signoff/dll_sg13g2.toml --only 
 
 | Cell | Devices, first pair | Devices | Size, first pair (um) | Size, channel inputs (um) | Size (um) | Area (um2) |
 |---|---|---|---|---|---|---|
-| rotation_switch | 22 | 12 | 14.025 x 9.405 | 7.995 x 26.830 | 9.030 x 26.830 | 242.3 |
-| delay_cell | 54 | 18 | 21.060 x 9.405 | 10.950 x 26.830 | 10.950 x 26.830 | 293.8 |
-| line_pair | 76 | 30 | 35.085 x 9.405 | 18.945 x 26.830 | 19.980 x 26.830 | 536.1 |
+| rotation_switch | 22 | 12 | 14.025 x 9.405 | 7.995 x 26.830 | 9.465 x 26.830 | 254.0 |
+| delay_cell | 54 | 18 | 21.060 x 9.405 | 10.950 x 26.830 | 11.950 x 26.830 | 320.6 |
+| line_pair | 76 | 30 | 35.085 x 9.405 | 18.945 x 26.830 | 21.415 x 26.830 | 574.6 |
 
-The links and the move of the selt inverter widen the switch by 1.035 um. Ten pairs in the line take about 5360 um2 at this size, against about 3300 um2 that the area budget of the block gives the line.
+The links and the move of the selt inverter widen the switch by 1.035 um, and the free column between the gate pairs by another 0.435 um. The 2.0 um decoupling gates widen delay_cell by 1.0 um. Ten pairs in the line take about 5750 um2 at this size, against about 3300 um2 that the area budget of the block gives the line.
 
 Coupling between nets of the extracted line_pair, summed over its wiring capacitors (mid is both the switch output and the cell input, and tap is the cell output):
 
-| Nets | First pair (fF) | Channel inputs (fF) | Outward inputs (fF) |
-|---|---|---|---|
-| vbn, mid | 0.059 | 0.007 | 0.007 |
-| vbn, n1 | 1.681 | 0.075 | 0.075 |
-| vbn, tap | 0.005 | 0.011 | 0.011 |
-| vbp, mid | 0.036 | 0.007 | 0.007 |
-| vbp, n1 | 0.027 | 0.072 | 0.072 |
-| vbp, tap | 0.004 | 0.011 | 0.011 |
-| vbn, vbp | 1.994 | 0.025 | 0.025 |
-| ref, mid | 4.288 | 2.276 | 0.268 |
-| prev, mid | 3.903 | 2.235 | 0.235 |
-| ref, prev | not extracted | 0.658 | 0.293 |
-| ref, selt | not extracted | 0.113 | 0.232 |
-| ref, selb | not extracted | 0.167 | 0.204 |
-| prev, selt | not extracted | 0.306 | 0.098 |
-| prev, selb | not extracted | 0.129 | 0.233 |
+| Nets | First pair (fF) | Channel inputs (fF) | Outward inputs (fF) | Free column, 2.0 um decoupling (fF) |
+|---|---|---|---|---|
+| vbn, mid | 0.059 | 0.007 | 0.007 | 0.007 |
+| vbn, n1 | 1.681 | 0.075 | 0.075 | 0.075 |
+| vbn, tap | 0.005 | 0.011 | 0.011 | 0.011 |
+| vbp, mid | 0.036 | 0.007 | 0.007 | 0.007 |
+| vbp, n1 | 0.027 | 0.072 | 0.072 | 0.072 |
+| vbp, tap | 0.004 | 0.011 | 0.011 | 0.011 |
+| vbn, vbp | 1.994 | 0.025 | 0.025 | 0.027 |
+| ref, mid | 4.288 | 2.276 | 0.268 | 0.264 |
+| prev, mid | 3.903 | 2.235 | 0.235 | 0.230 |
+| ref, prev | not extracted | 0.658 | 0.293 | 0.145 |
+| ref, selt | not extracted | 0.113 | 0.232 | 0.232 |
+| ref, selb | not extracted | 0.167 | 0.204 | 0.204 |
+| prev, selt | not extracted | 0.306 | 0.098 | 0.098 |
+| prev, selb | not extracted | 0.129 | 0.233 | 0.233 |
 
-rotation_switch alone gives 0.234 fF from out to each input. Magic extractions of the switch with single shapes removed put about 0.08 fF of it on the link, 0.07 fF on the out stubs inside the strips, 0.05 fF on the input stubs and 0.015 fF on the outward trunks. These shares overlap where two of the shapes face each other. In line_pair ref gains another 0.034 fF from the Metal3 link of mid, which runs over the ref half of the switch. Of the 0.29 fF between ref and prev, 0.13 fF lies between the two inner input columns, which face each other across the 0.69 um between the gate pairs.
+rotation_switch alone gives 0.234 fF from out to each input. Magic extractions of the switch with single shapes removed put about 0.08 fF of it on the link, 0.07 fF on the out stubs inside the strips, 0.05 fF on the input stubs and 0.015 fF on the outward trunks. These shares overlap where two of the shapes face each other. In line_pair ref gains another 0.034 fF from the Metal3 link of mid, which runs over the ref half of the switch. Without the free column, 0.13 fF of the 0.29 fF between ref and prev lay between the two inner input columns, which faced each other across 0.69 um. The free column widens that space to 1.125 um and brings ref to prev to 0.145 fF.
 
-The wiring capacitance of the pair drops from 60.5 fF to 54.5 fF, and the wiring on mid from 7.2 fF to 3.3 fF.
+The wiring capacitance of the pair drops from 60.5 fF to 54.5 fF with the outward inputs, and the wiring on mid from 7.2 fF to 3.3 fF. The 2.0 um decoupling gates add 3.0 fF, nearly all of it between the bias lines and the supplies, and the free column 0.1 fF, which brings the pair to 57.6 fF.
 
 ## Bench figures
 
-From `signoff sim signoff/dll_sg13g2.toml cell_fast --corner C --out build/signoff/sim_C` for every corner, on the channel inputs and on this drawing, with the bench that drives ref at position-4 timing and applies the planned bias_gen transfer behind 2 kOhm. Each entry gives the channel inputs first. The analysis times are the Total analysis time of each run log, with three runs at a time on a shared machine and ss_cold alone.
+From `signoff sim signoff/dll_sg13g2.toml cell_fast --corner C --out build/signoff/sim_C` for every corner, on the channel inputs and on the outward inputs with 1.0 um decoupling gates and no free column, with the bench that drives ref at position-4 timing and applies the planned bias_gen transfer behind 2 kOhm. That bench found the lock point on the live chain, measured the switch skew with prev live in the ref chain and took rise_fall_pct as the larger of the lock and fast figures. The figures of the present bench are given in Bias decoupling and gate pair spacing. Each entry gives the channel inputs first. The analysis times are the Total analysis time of each run log, with three runs at a time on a shared machine and ss_cold alone.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -106,6 +106,71 @@ The rows switch_path_skew (0.4 ps) and prev_delay_live_ref (0.2 ps) still miss a
 What remains of the live-ref change is no longer the wiring alone. In scratch copies of the decks with the 2 kOhm bias resistors set to 1 Ohm, live_ref_rise_ps and live_ref_fall_ps become 0.86 and 0.18 ps at tt, 0.98 and -0.01 ps at ss_hot, 0.28 and 0.12 ps at ff_cold and 1.28 and -0.09 ps at ss_cold. With ideal bias the remaining coupling slows the rising edge by up to 1.3 ps, and at tt deleting the ref to mid capacitors takes 0.65 ps of its 0.86 ps and the ref to prev capacitors 0.28 ps. Behind 2 kOhm the kick of the ref driving pair on the shared bias adds about -0.8 ps to the rising and 1.0 to 1.2 ps to the falling edge at tt, with and without the ref capacitors, which makes the falling edge the larger error at tt and ff_cold. At ff_cold the same kick brings rise_fall_lock_pct from 2.52 % with ideal bias to 5.09 %.
 
 The switch skew is a coupling error of the same kind. In the ref chain the unselected prev input switches with ref, and with ideal bias switch_skew_ps is 0.47, 0.28, 0.41 and 0.24 ps at tt, ss_hot, ff_cold and ss_cold.
+
+## Bias decoupling and gate pair spacing
+
+Behind the 2 kOhm of the planned bias_gen, the edges of the ref driving pair kick the bias net of its chain, and with the outward inputs that kick makes up a large part of the live-input errors (Bench figures). Two changes were tried against them, alone and together:
+
+- Longer decoupling devices, mn_decap and mp_decap at L = 2.0 and 3.0 um instead of 1.0 um, each still one finger at the row's finger width.
+- One free column (0.435 um) between the prev and ref gate pairs, which brings ref to prev from 0.293 to 0.145 fF, ref to mid from 0.268 to 0.264 fF and prev to mid from 0.235 to 0.230 fF.
+
+Every variant passes drc, lvs, pex and lef (`signoff run signoff/dll_sg13g2.toml --only drc,lvs,pex,lef`) and extracts to 30 devices. The figures below come from `signoff sim signoff/dll_sg13g2.toml cell_fast --corner C --out build/signoff/V_C` on each variant with the present bench, which holds the unselected input for the switch skew and measures the ref path with prev live as a row of its own. The variant with 1.0 um gates and no free column is the drawing of Bench figures, run again on the present bench.
+
+| Variant | line_pair size (um) | Area (um2) | Added area (um2) |
+|---|---|---|---|
+| 1.0 um gates | 19.980 x 26.830 | 536.1 | 0 |
+| 2.0 um gates | 20.980 x 26.830 | 562.9 | 26.8 |
+| 3.0 um gates | 21.980 x 26.830 | 589.7 | 53.7 |
+| free column, 1.0 um gates | 20.415 x 26.830 | 547.7 | 11.7 |
+| free column, 2.0 um gates (drawn) | 21.415 x 26.830 | 574.6 | 38.5 |
+| free column, 3.0 um gates | 22.415 x 26.830 | 601.4 | 65.3 |
+
+Each entry of the next two tables gives the rising and the falling edge in ps. Entries marked (s) come from scratch decks, as described below.
+
+| live_ref_rise_ps / live_ref_fall_ps | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| 1.0 um gates | 0.07 / 1.18 | 0.58 / 0.45 | -0.78 / 1.19 | 0.65 / 0.32 |
+| 2.0 um gates | 0.12 / 0.40 | 0.61 / 0.12 | -1.26 / -0.08 | 0.76 / 0.02 |
+| 3.0 um gates | 0.04 / 0.06 | 0.68 / 0.03 | -0.09 / 0.41 | 0.85 / -0.07 |
+| free column, 1.0 um gates | -0.09 / 1.16 | 0.37 / 0.43 | -0.87 / 1.18 | 0.30 / 0.33 (s) |
+| free column, 2.0 um gates | -0.04 / 0.38 | 0.40 / 0.11 | -0.86 / 0.22 | 0.41 / 0.03 |
+| free column, 3.0 um gates | 0.10 / 0.17 | 0.47 / 0.02 | -0.66 / -0.01 | 0.50 / -0.05 (s) |
+
+| live_prev_rise_ps / live_prev_fall_ps | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| 1.0 um gates | -0.64 / -0.38 | -0.91 / -0.07 | -0.87 / -0.57 | -1.29 / 0.19 |
+| 2.0 um gates | -0.86 / -0.65 | -0.83 / -0.19 | -1.05 / -0.83 | -1.05 / -0.03 |
+| 3.0 um gates | -0.84 / -0.63 | -0.74 / -0.20 | -0.97 / -0.77 | -0.90 / -0.12 |
+| free column, 1.0 um gates | -0.54 / -0.30 | -0.80 / -0.03 | -0.76 / -0.46 | -1.16 / 0.20 (s) |
+| free column, 2.0 um gates | -0.76 / -0.59 | -0.72 / -0.16 | -0.95 / -0.76 | -0.92 / -0.02 |
+| free column, 3.0 um gates | -0.74 / -0.57 | -0.63 / -0.17 | -0.88 / -0.70 | -0.77 / -0.10 (s) |
+
+The worst corner of each row, and what each variant gains on the worse of the two rows against the 1.0 um gates:
+
+| Variant | live_ref_change_ps | live_prev_change_ps | Gain (ps) | Gain per area (fs/um2) |
+|---|---|---|---|---|
+| 1.0 um gates | 1.191 (ff_cold) | 1.289 (ss_cold) | | |
+| 2.0 um gates | 1.258 (ff_cold) | 1.048 (ff_cold) | 0.031 | 1.2 |
+| 3.0 um gates | 0.853 (ss_cold) | 0.966 (ff_cold) | 0.323 | 6.0 |
+| free column, 1.0 um gates | 1.177 (ff_cold) | 1.163 (ss_cold, s) | 0.112 | 9.6 |
+| free column, 2.0 um gates | 0.857 (ff_cold) | 0.955 (ff_cold) | 0.334 | 8.7 |
+| free column, 3.0 um gates | 0.658 (ff_cold) | 0.877 (ff_cold) | 0.412 | 6.3 |
+
+The free column with 2.0 um gates is drawn. It lowers the worse row from 1.289 to 0.955 ps, by 26 %, for 38.5 um2 per pair. The 3.0 um gates alone come within 0.011 ps of it for 15.2 um2 more. The free column with 3.0 um gates reaches 0.877 ps, but its deck fails at ss_cold. Both rows still miss their 0.2 ps at every corner, and the live-prev change now peaks at ff_cold.
+
+The binding rows of the drawn variant, from the same runs:
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| delay_fast_ps | 208.3 ps | 100.16 | 157.18 | 66.60 | 164.12 |
+| switch_skew_ps | 0.4 ps | 0.040 | 0.171 | 0.028 | 0.201 |
+| rise_fall_pct | 5 % | 1.93 | 0.77 | 3.54 | 2.44 |
+
+In every variant delay_fast_ps stays within 0.05 ps of the 1.0 um gates, switch_skew_ps at or below 0.204 ps and rise_fall_pct at or below 4.44 %. The free column raises switch_skew_ps at ss_hot and ss_cold from 0.14 and 0.17 ps to 0.17 and 0.20 ps.
+
+The runs of the free column with 1.0 um and with 3.0 um gates found no operating point at ss_cold (Transient op failed, timestep too small), the first in the final transient at vctrl = 0.524 V and the second in the first step of the lock search. A second run of the first failed the same way. Their ss_cold entries come from copies of the generated decks with rshunt=1e12 added to the .options line of the bench, a change that leaves every printed figure of the 1.0 um gates at ss_cold as it was. With the bench as it stands, either drawing would leave every row of cell_fast unmeasured at ss_cold.
+
+In copies of the drawn variant's decks with the ten 2 kOhm bias resistors set to 1 Ohm, live_ref_rise_ps is 0.68, 0.78, 0.18 and 0.87 ps and live_prev_rise_ps -0.43, -0.32, -0.27 and -0.32 ps at tt, ss_hot, ff_cold and ss_cold, and no falling edge moves by more than 0.11 ps. The longer gates have thus removed most of the falling-edge error, which came from the bias kick. At ff_cold the kick still adds about -1.0 ps to the rising edge of the live-ref change and -0.7 ps to that of the live-prev change. The rising edge at ff_cold does not fall steadily with the decoupling (-0.78, -1.26 and -0.09 ps for 1.0, 2.0 and 3.0 um gates). Copies of these three ff_cold decks with the largest step of the final transient cut from 10 ps to 2 ps moved every live figure by less than 0.08 ps, so the step control does not cause it.
 
 ## Schematic delays
 
@@ -127,4 +192,3 @@ Each was built and extracted as above, with the coupling to mid given as ref / p
 - A link that runs on Metal2 beside the strips and crosses only the channel on Metal1 gives 0.254 / 0.207 fF, but ref to prev rises to 0.366 fF.
 - A vss line between each link and its taps gives 0.184 / 0.152 fF, but adds 1.56 fF from each input to vss and 0.87 um of width.
 - Leaving one contact pitch free between the input and output contacts (three contacts per column) gives 0.249 / 0.216 fF.
-- Another 0.435 um between the two gate pairs halves ref to prev to 0.145 fF and leaves the coupling to mid as it is.
