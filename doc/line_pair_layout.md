@@ -82,7 +82,7 @@ Coupling between nets of the extracted line_pair, summed over its wiring capacit
 | prev, selt | not extracted | 0.306 | 0.098 | 0.098 |
 | prev, selb | not extracted | 0.129 | 0.233 | 0.233 |
 
-rotation_switch alone gives 0.234 fF from out to each input. Magic extractions of the switch with single shapes removed put about 0.08 fF of it on the link, 0.07 fF on the out stubs inside the strips, 0.05 fF on the input stubs and 0.015 fF on the outward trunks. These shares overlap where two of the shapes face each other. In line_pair ref gains another 0.034 fF from the Metal3 link of mid, which runs over the ref half of the switch. Without the free column, 0.13 fF of the 0.29 fF between ref and prev lay between the two inner input columns, which faced each other across 0.69 um. The free column widens that space to 1.125 um and brings ref to prev to 0.145 fF.
+rotation_switch alone gives 0.234 fF from out to each input without the free column and 0.230 fF with it. Magic extractions of the switch with single shapes removed put about 0.08 fF of it on the link, 0.07 fF on the out stubs inside the strips, 0.05 fF on the input stubs and 0.015 fF on the outward trunks. These shares overlap where two of the shapes face each other. In line_pair ref gains another 0.034 fF from the Metal3 link of mid, which runs over the ref half of the switch. Without the free column, 0.13 fF of the 0.29 fF between ref and prev lay between the two inner input columns, which faced each other across 0.69 um. The free column widens that space to 1.125 um and brings ref to prev to 0.145 fF.
 
 The wiring capacitance of the pair drops from 60.5 fF to 54.5 fF with the outward inputs, and the wiring on mid from 7.2 fF to 3.3 fF. The 2.0 um decoupling gates add 3.0 fF, nearly all of it between the bias lines and the supplies, and the free column 0.1 fF, which brings the pair to 57.6 fF.
 
