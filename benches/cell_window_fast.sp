@@ -72,8 +72,10 @@ xref_quiet vss clock_lock select_ref vbn_ref_quiet vbp_ref_quiet prev_ref_quiet 
 xfast clock_fast clock_fast_bar select_prev vbn_fast vbp_fast prev_fast ref_fast tap_fast vdd vss chain
 
 * the plain Newton try of the operating point does not converge on the extracted pairs and is
-* skipped, which leaves every printed digit of the figures as it was
-.options noinit noopiter
+* skipped, which leaves every printed digit of the figures as it was. Two drawings of the pair
+* found no operating point at ss_cold until every node had 1 TOhm to ground, which moved the
+* delays of the drawing in use by 0.002 ps at most.
+.options noinit noopiter rshunt=1e12
 
 .control
 let target = 312.5p

@@ -43,8 +43,11 @@ rbp bp vbp 2k
 xslow clock clock_bar select_prev vbn vbp prev ref tap vdd vss chain
 
 * the plain Newton try of the operating point does not converge on the extracted pairs and is
-* skipped, which leaves every printed digit of the figures as it was
-.options noinit noopiter
+* skipped, which leaves every printed digit of the figures as it was. Two drawings of the pair
+* found no operating point at ss_cold in cell_fast until every node had 1 TOhm to ground. Here it
+* moves the delay of the drawing in use by 0.06 % at ss_cold (4.2259 against 4.2285 us) and by
+* nothing printed at tt.
+.options noinit noopiter rshunt=1e12
 
 .control
 * rising edge alone, in a window that grows eightfold until the pair under test has switched,
