@@ -168,7 +168,7 @@ R4. Control-voltage headroom
 :Failing case: Sized against the rails, the cell reached a minimum delay of 181 ps at ss_hot, so at 600 MHz vctrl locked 43 to 160 mV from the rail. The up branch then had about 50 mV across a current source that needs 150 mV to saturate, and its current fell to 0.56 of nominal. The loop balanced charge with a phase error near 0.8 of the reset width, about 80 ps against the 20 ps limit.
 :Fix: At lock, vctrl must stay 0.3 V from either rail at every corner and at 400, 500 and 600 MHz, and the delay range is sized against that window.
 :Covered by: The first characterization of delay_cell with rotation_switch against vctrl at tt, ss_hot and ff_cold on the extracted netlist, which gives the delay range over the window at cell level. For the block, vctrl_v printed by the lock bench at every corner, the sizing check of the window and the crossing runs (all not built yet).
-:Status: Fixed in the cell, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at tt, ss_hot, ff_cold and ss_cold through the transfer planned for bias_gen and its 2 kOhm output. At vctrl = vdd - 0.3 V the redrawn pair takes 66.6 to 164.1 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) and inside the 181.2 ps of the 15 % sizing margin at every corner. At vctrl = 0.3 V it takes at least 15.1 ns (row cell_delay_slow_end, at least 359.4 ps). The twelve lock points lie from 0.445 to 0.581 V (`make characterize`, Characterization of rotation_switch and delay_cell). The window holds until bias_gen itself is built and measured.
+:Status: Fixed in the cell, open for the block. signoff runs the extracted line_pair (switch and cell abutted) at tt, ss_hot, ff_cold and ss_cold through the transfer planned for bias_gen and its 2 kOhm output. At vctrl = vdd - 0.3 V the redrawn pair takes 66.6 to 164.1 ps, inside T/8 of 600 MHz (208.3 ps, row cell_delay_fast_end) and inside the 181.2 ps of the 15 % sizing margin at every corner. At vctrl = 0.3 V it takes at least 15.0 ns (row cell_delay_slow_end, at least 359.4 ps). The twelve lock points lie from 0.446 to 0.581 V (`make characterize`, Characterization of rotation_switch and delay_cell). The window holds until bias_gen itself is built and measured.
 
 R5. Charge sharing in the pump
 ------------------------------
@@ -270,9 +270,9 @@ S6. Skew between the gates of the switch
 ----------------------------------------
 
 :Failing case: In state r the reference reaches cell r through the ref gate of its switch, and every other cell takes its edge through a prev gate, so any difference between the two paths stays at position 0 in every state and survives DSC. With sel driven from outside and selb from the cell's inverter, the extracted ref path passed a rising edge 3.1 ps later than the prev path at tt and 5.2 ps later at ss_hot, with vctrl = 0.6 V (falling edge 3.6 and 5.4 ps earlier). The gate that an inverter holds moves with the channel charge of the switch, and the one held from outside does not, so the two paths see different gate drive. The whole budget of position-tied errors is 1 ps at 400 MHz (R3).
-:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. In the redrawn pair the two gate pairs are also drawn as mirror images about the switch output (Layout of line_pair). 0.4 ps of the 1 ps budget is given to what is left.
+:Fix: rotation_switch makes both gate polarities itself, selb with one inverter and selt from selb with an equal one, so the ref gate and the prev gate are mirror images in their drive. In the redrawn pair the two gate pairs are also drawn as mirror images about the switch output (Layout of line_pair), with a free column between them. 0.4 ps of the 1 ps budget is given to what is left.
 :Covered by: The row switch_path_skew of the project's configuration (at most 0.4 ps, rising edge, the unselected input of each path held, at the 400 MHz lock point, every corner, extracted line_pair, planned bias). The effect of the unselected input's edge has rows of its own (R17).
-:Status: Fixed. The row gives 0.025 ps at tt, 0.142 ps at ss_hot, 0.033 ps at ff_cold and 0.170 ps at ss_cold (`signoff sim signoff/dll_sg13g2.toml cell_fast`, Characterization of rotation_switch and delay_cell).
+:Status: Fixed. The row gives 0.040 ps at tt, 0.171 ps at ss_hot, 0.028 ps at ff_cold and 0.200 ps at ss_cold (`signoff sim signoff/dll_sg13g2.toml cell_fast`, Characterization of rotation_switch and delay_cell).
 
 R12. Device budget against the shared drains
 --------------------------------------------
@@ -318,17 +318,17 @@ R17. Reference coupling into unselected switches
 ------------------------------------------------
 
 :Failing case: Every bench held the unselected input of a switch at vss. The first pair had 4.3 fF of extracted coupling from the switch output to its ref input. At position 4 the opposite ref edge arrives while the cell switches, and at position 0 the last tap, locked to ref, switches with the ref edge that the cell takes. Both errors stay with their position, so DSC cannot cancel them.
-:Fix: Every cell bench toggles ref at its real timing, and the switch inputs leave their gate pairs on the side away from the channel, with the input contacts in the half of each finger away from the channel and the output contacts in the half next to it. Three drawings were run: the first pair (4.29 fF from ref to the switch output), the redrawn pair with its inputs in the channel (2.28 fF, 2.5 to 9.2 ps at position 4 and 3.1 to 5.3 ps at position 0), and the inputs away from the channel (0.27 fF, 0.58 to 1.19 ps and 0.64 to 1.29 ps). On the second drawing, deleting the four extracted capacitors between ref and the switch output in a copy of the ss_hot deck took the position-4 change from 6.4 to 0.1 ps. On the third, the coupling left moves the rising edge by 0.28 to 1.28 ps with an ideal bias, and behind 2 kOhm the kick of the ref driving pair adds about -0.8 ps to the rising edge and 1.0 to 1.2 ps to the falling edge (R18). A switch whose unselected input cannot reach its output, or a reference whose falling edge misses the switching positions, would remove the rest; neither is designed yet.
+:Fix: Every cell bench toggles ref at its real timing, and the switch inputs leave their gate pairs on the side away from the channel, with the input contacts in the half of each finger away from the channel and the output contacts in the half next to it. The first pair had 4.29 fF from ref to the switch output. Three drawings of the redrawn pair were run: inputs in the channel (2.28 fF, 2.5 to 9.2 ps at position 4 and 3.1 to 5.3 ps at position 0), inputs away from the channel (0.27 fF, 0.58 to 1.19 ps and 0.64 to 1.29 ps), and a free column between the gate pairs with decoupling gates of 2.0 um instead of 1.0 um (0.26 fF, 0.38 to 0.86 ps and 0.72 to 0.95 ps). On the second drawing, deleting the four extracted capacitors between ref and the switch output in a copy of the ss_hot deck took the position-4 change from 6.4 to 0.1 ps. On the last, with an ideal bias, the coupling left moves the rising edge by 0.18 to 0.87 ps (position 4) and 0.27 to 0.43 ps (position 0) and the falling edge by 0.11 ps or less, and behind 2 kOhm the kick of the driving pairs on the chain's bias adds up to about 1 ps to the rising edge at ff_cold (R18). A switch whose unselected input cannot reach its output, or a reference whose falling edge misses the switching positions, would remove the rest; neither is designed yet.
 :Covered by: The rows prev_delay_live_ref (position 4) and ref_delay_live_prev (position 0) of cell_fast, at most 0.2 ps each of the 1 ps budget of R3, at every corner. Both are stretch rows and stand on the pending list as misses with their best figures. switch_path_skew holds the gates themselves (S6).
-:Status: In progress, rows missed. prev_delay_live_ref gives 1.18, 0.58, 1.19 and 0.65 ps and ref_delay_live_prev 0.64, 0.91, 0.87 and 1.29 ps at tt, ss_hot, ff_cold and ss_cold.
+:Status: In progress, rows missed after three drawings. prev_delay_live_ref gives 0.38, 0.40, 0.86 and 0.41 ps and ref_delay_live_prev 0.76, 0.72, 0.95 and 0.92 ps at tt, ss_hot, ff_cold and ss_cold.
 
 R18. Tap edges in the bias lines
 --------------------------------
 
 :Failing case: In the first line_pair n1 ran beside vbn with 1.7 fF of coupling, and vbn and vbp were neighbours with 2.0 fF. With ideal bias sources no bench could see a tap edge kick a bias that ten pairs share.
-:Fix: vbn runs between two vss trunks and vbp between two vdd trunks in every pair, and every pair decouples vbn with mn_decap (9.6/1.0 um) and vbp with mp_decap (10.2/1.0 um). The cell benches drive the biases through the 2 kOhm planned for bias_gen, one bias net per chain of four pairs (Planned transfer and output impedance of bias_gen).
+:Fix: vbn runs between two vss trunks and vbp between two vdd trunks in every pair, and every pair decouples vbn with mn_decap (9.6/2.0 um) and vbp with mp_decap (10.2/2.0 um). The cell benches drive the biases through the 2 kOhm planned for bias_gen, one bias net per chain of four pairs (Planned transfer and output impedance of bias_gen).
 :Covered by: The cell rows, which run with that source impedance, and later the lock and mc_taps benches with bias_gen.
-:Status: Fixed in the pair, open for the block. The extracted coupling from n1 to vbn fell from 1.681 to 0.075 fF and from vbn to vbp from 1.994 to 0.025 fF. In a copy of the ss_hot deck of the second drawing an ideal bias changed the live-ref figure by less than 0.4 ps, against 6.4 ps in all. Behind 2 kOhm the ref driving pair still adds about 1 ps to the falling edge of the prev path at position 4 (R17).
+:Status: Fixed in the pair, open for the block. The extracted coupling from n1 to vbn fell from 1.681 to 0.075 fF and from vbn to vbp from 1.994 to 0.025 fF. In a copy of the ss_hot deck of the second drawing an ideal bias changed the live-ref figure by less than 0.4 ps, against 6.4 ps in all. With decoupling gates of 1.0 um the ref driving pair still added about 1 ps to the falling edge of the prev path at position 4 behind 2 kOhm. With 2.0 um the falling edge moves by 0.38 ps or less, and the rising edge at ff_cold still takes about -1 ps from the kick (R17).
 
 R19. The fast end at the slow cold crossing
 -------------------------------------------
@@ -336,4 +336,4 @@ R19. The fast end at the slow cold crossing
 :Failing case: At ss, 1.08 V and -40 C the first pair took 226.3 ps at vctrl = 0.78 V with ideal bias, past T/8 of 600 MHz (208.3 ps), while it took 196.0 ps at ss_hot. At this supply the cold corner is the slow one.
 :Fix: bias_gen maps the control window onto biases that reach the rails, and ss_cold is a corner of the project's configuration and of the kit description, so every row and the characterization hold there too.
 :Covered by: The cell rows at ss_cold, and `make characterize` at four corners.
-:Status: Fixed in the cell. Through the planned transfer the redrawn pair takes 164.1 ps at ss_cold and 0.78 V (row cell_delay_fast_end), inside the 181.2 ps of the sizing margin, and every binding cell row holds there. Its lock points lie at 0.524, 0.547 and 0.581 V. The other crossings are not run yet (pending row todo:run:crossings).
+:Status: Fixed in the cell. Through the planned transfer the redrawn pair takes 164.1 ps at ss_cold and 0.78 V (row cell_delay_fast_end), inside the 181.2 ps of the sizing margin, and every binding cell row holds there. Its lock points lie at 0.524, 0.548 and 0.581 V. The other crossings are not run yet (pending row todo:run:crossings).

@@ -36,7 +36,7 @@ Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's
 |---|---|
 | `make` | RUN_BUILD |
 | `make check` | RUN_CHECK |
-| `make characterize` | 3 min 46 s, four corners at once; the points at vctrl = 0.30 V take most of it |
+| `make characterize` | 3 min 41 s, four corners at once; the points at vctrl = 0.30 V take most of it |
 
 ### Results
 

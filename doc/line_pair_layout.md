@@ -156,7 +156,7 @@ The worst corner of each row, and what each variant gains on the worse of the tw
 | free column, 2.0 um gates | 0.857 (ff_cold) | 0.955 (ff_cold) | 0.334 | 8.7 |
 | free column, 3.0 um gates | 0.658 (ff_cold) | 0.877 (ff_cold) | 0.412 | 6.3 |
 
-The free column with 2.0 um gates is drawn. It lowers the worse row from 1.289 to 0.955 ps, by 26 %, for 38.5 um2 per pair. The 3.0 um gates alone come within 0.011 ps of it for 15.2 um2 more. The free column with 3.0 um gates reaches 0.877 ps, but its deck fails at ss_cold. Both rows still miss their 0.2 ps at every corner, and the live-prev change now peaks at ff_cold.
+The free column with 2.0 um gates is drawn. It lowers the worse row from 1.289 to 0.955 ps, by 26 %, for 38.5 um2 per pair. The 3.0 um gates alone come within 0.011 ps of it for 15.2 um2 more. The free column with 3.0 um gates reaches 0.877 ps, but its deck failed at ss_cold before the benches gave every node 1 TOhm to ground. Both rows still miss their 0.2 ps at every corner, and the live-prev change now peaks at ff_cold.
 
 The binding rows of the drawn variant, from the same runs:
 
@@ -168,7 +168,7 @@ The binding rows of the drawn variant, from the same runs:
 
 In every variant delay_fast_ps stays within 0.05 ps of the 1.0 um gates, switch_skew_ps at or below 0.204 ps and rise_fall_pct at or below 4.44 %. The free column raises switch_skew_ps at ss_hot and ss_cold from 0.14 and 0.17 ps to 0.17 and 0.20 ps.
 
-The runs of the free column with 1.0 um and with 3.0 um gates found no operating point at ss_cold (Transient op failed, timestep too small), the first in the final transient at vctrl = 0.524 V and the second in the first step of the lock search. A second run of the first failed the same way. Their ss_cold entries come from copies of the generated decks with rshunt=1e12 added to the .options line of the bench, a change that leaves every printed figure of the 1.0 um gates at ss_cold as it was. With the bench as it stands, either drawing would leave every row of cell_fast unmeasured at ss_cold.
+The runs of the free column with 1.0 um and with 3.0 um gates found no operating point at ss_cold (Transient op failed, timestep too small), the first in the final transient at vctrl = 0.524 V and the second in the first step of the lock search. A second run of the first failed the same way. Their ss_cold entries come from copies of the generated decks with rshunt=1e12 added to the .options line of the bench, a change that leaves every printed figure of the 1.0 um gates at ss_cold as it was. Until the benches took rshunt=1e12 themselves, either drawing left every row of cell_fast unmeasured at ss_cold.
 
 In copies of the drawn variant's decks with the ten 2 kOhm bias resistors set to 1 Ohm, live_ref_rise_ps is 0.68, 0.78, 0.18 and 0.87 ps and live_prev_rise_ps -0.43, -0.32, -0.27 and -0.32 ps at tt, ss_hot, ff_cold and ss_cold, and no falling edge moves by more than 0.11 ps. The longer gates have thus removed most of the falling-edge error, which came from the bias kick. At ff_cold the kick still adds about -1.0 ps to the rising edge of the live-ref change and -0.7 ps to that of the live-prev change. The rising edge at ff_cold does not fall steadily with the decoupling (-0.78, -1.26 and -0.09 ps for 1.0, 2.0 and 3.0 um gates). Copies of these three ff_cold decks with the largest step of the final transient cut from 10 ps to 2 ps moved every live figure by less than 0.08 ps, so the step control does not cause it.
 
