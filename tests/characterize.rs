@@ -52,7 +52,7 @@ fn message(error: anyhow::Error) -> String {
 }
 
 /// A deck of tests/cases run by itself at tt, half period 1 ns, on the given netlist.
-fn by_hand(deck: &str, netlist: &Path, vctrl: f64, name: &str) -> (f64, f64) {
+fn separate_deck(deck: &str, netlist: &Path, vctrl: f64, name: &str) -> (f64, f64) {
     let kit = kit();
     let ngspice = Ngspice::for_kit(&kit).unwrap();
     let body = std::fs::read_to_string(deck).unwrap();
@@ -69,18 +69,18 @@ fn by_hand(deck: &str, netlist: &Path, vctrl: f64, name: &str) -> (f64, f64) {
 // the first sizes at tt and 0.6 V, with ideal bias and ref held, gave 249.0 / 251.8 ps from the
 // earlier Python driver (First sizes of rotation_switch and delay_cell on SG13G2, Simulated check at tt)
 #[test]
-fn deck_by_hand_gives_the_recorded_delay() {
-    let (rise, fall) = by_hand("tests/cases/pair_ideal_bias.sp", Path::new("benches/first_sizes.spice"), 0.6, "ideal_bias");
+fn separate_deck_gives_the_recorded_delay() {
+    let (rise, fall) = separate_deck("tests/cases/pair_ideal_bias.sp", Path::new("benches/first_sizes.spice"), 0.6, "ideal_bias");
     assert!((rise * 1e12 - 249.0).abs() < 0.1, "{rise}");
     assert!((fall * 1e12 - 251.8).abs() < 0.1, "{fall}");
 }
 
 // vctrl = 0.5 V maps onto vbn = 0.6 V at tt
 #[test]
-fn characterization_agrees_with_a_deck_by_hand() {
+fn characterization_agrees_with_a_separate_deck() {
     let result = run("benches/first_sizes.spice", 0.5, SETTLE, "first_sizes").unwrap();
     let point = &result.corners[0].points[0];
-    let (rise, fall) = by_hand("tests/cases/pair_planned_bias.sp", Path::new("benches/first_sizes.spice"), 0.5, "planned_bias");
+    let (rise, fall) = separate_deck("tests/cases/pair_planned_bias.sp", Path::new("benches/first_sizes.spice"), 0.5, "planned_bias");
     assert!((point.rise_s - rise).abs() < 0.1e-12, "{} against {rise}", point.rise_s);
     assert!((point.fall_s - fall).abs() < 0.1e-12, "{} against {fall}", point.fall_s);
     assert_eq!(result.transistors, 66);
@@ -102,16 +102,16 @@ fn lock_point_one_step_short_fails() {
     assert!(lock_run(2, "lock_enough").is_ok());
 }
 
-// the lock point and its gain against the deck by hand at that vctrl and 2 mV either side
+// the lock point and its gain against the separate deck at that vctrl and 2 mV either side
 #[test]
-fn lock_point_agrees_with_a_deck_by_hand() {
+fn lock_point_agrees_with_a_separate_deck() {
     let result = lock_run(LOCK_STEPS, "lock").unwrap();
     let lock = result.corners[0].locks[0].1.unwrap();
     let netlist = Path::new("benches/first_sizes.spice");
-    let (rise, _) = by_hand("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl, "lock_at");
+    let (rise, _) = separate_deck("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl, "lock_at");
     assert!((rise / 312.5e-12 - 1.0).abs() < 0.005, "{rise} at {}", lock.vctrl);
-    let (slow, _) = by_hand("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl - 0.002, "lock_below");
-    let (fast, _) = by_hand("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl + 0.002, "lock_above");
+    let (slow, _) = separate_deck("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl - 0.002, "lock_below");
+    let (fast, _) = separate_deck("tests/cases/pair_planned_bias.sp", netlist, lock.vctrl + 0.002, "lock_above");
     let gain = (slow - fast) / 0.004;
     assert!((lock.gain_s_per_v / gain - 1.0).abs() < 0.05, "{} against {gain}", lock.gain_s_per_v);
 }
@@ -123,7 +123,7 @@ fn scaled_starving_devices_give_the_recorded_delay() {
     let (output, _) = command_on("tests/cases/description_two_um_row.toml", "scaled", "benches/first_sizes.spice", &["--starving-scale", "1.1"]);
     assert!(output.status.success(), "{}", stderr(&output));
     let scaled = Path::new("build/tests/characterize/scaled/runs/netlists/first_sizes.spice");
-    let (rise, fall) = by_hand("tests/cases/pair_ideal_bias.sp", scaled, 0.6, "scaled_by_hand");
+    let (rise, fall) = separate_deck("tests/cases/pair_ideal_bias.sp", scaled, 0.6, "scaled_separate");
     assert!((rise * 1e12 - 229.2).abs() < 0.1, "{rise}");
     assert!((fall * 1e12 - 235.8).abs() < 0.1, "{fall}");
 }

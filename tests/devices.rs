@@ -38,8 +38,8 @@ fn one_device_over_the_budget_fails() {
 
 // counted by reading the case: X0, x1, M2, m3, X4 and X5 of line_pair
 #[test]
-fn count_agrees_with_a_hand_count() {
-    passes("tests/cases/devices_by_hand.spice", 6);
+fn count_agrees_with_a_count_by_reading_each_line() {
+    passes("tests/cases/devices_counted.spice", 6);
 }
 
 #[test]
@@ -75,7 +75,7 @@ fn missing_netlist_fails() {
 
 #[test]
 fn cell_without_a_budget_fails() {
-    refused("tests/cases/devices_by_hand.spice", "delay_cell", "no device budget for delay_cell");
+    refused("tests/cases/devices_counted.spice", "delay_cell", "no device budget for delay_cell");
 
     let text = std::fs::read_to_string(DESCRIPTION).unwrap();
     let unbudgeted = Description::parse(text.split("[device_budget]").next().unwrap()).unwrap();

@@ -488,7 +488,7 @@ mod tests {
     }
 
     #[test]
-    fn lock_estimate_by_hand() {
+    fn lock_estimate_against_a_hand_calculation() {
         // ln(300/250) / ln(300/200) of the 50 mV step, and 250 ps times ln(1.5) / 50 mV
         let lock = estimate((0.55, 300e-12), (0.60, 200e-12), 250e-12);
         assert!((lock.vctrl - 0.572483).abs() < 1e-6, "{lock:?}");

@@ -30,12 +30,12 @@ Crates come from crates.io through Cargo.lock, into build/cargo-home when .ci/ru
 
 ### Run times
 
-Measured on 2026-12-20 on a clean clone, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 0,1`) and an empty HOME, and `make characterize` run in the work tree with JOBS=4 while other jobs shared the machine:
+Measured on 2026-12-20 on a clean clone of commit 696c126, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 0,1`) and an empty HOME, and `make characterize` run in the work tree with JOBS=4 while other jobs shared the machine:
 
 | Command | Wall time |
 |---|---|
-| `make` | RUN_BUILD |
-| `make check` | RUN_CHECK |
+| `make` | 72 s, most of it fetching and compiling the crates |
+| `make check` | 200 s after `make`: 92 s of tests, 108 s of sign-off at four corners |
 | `make characterize` | 3 min 41 s, four corners at once; the points at vctrl = 0.30 V take most of it |
 
 ### Results
