@@ -5,6 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
 use crate::netlist::Kind;
+use crate::nm;
 
 /// The block's description on one kit: frequency range, the line's row and the size of every device.
 #[derive(Debug, Clone, Deserialize)]
@@ -56,10 +57,6 @@ impl Row {
             ((width + finger - 1) / finger) as u32
         }
     }
-}
-
-pub fn nm(um: f64) -> i64 {
-    (um * 1000.0).round() as i64
 }
 
 impl Description {

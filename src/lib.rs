@@ -5,3 +5,8 @@ pub mod kit;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+
+/// Micrometres as whole nanometres, the unit of the layout and the grid.
+pub fn nm(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
+}

@@ -340,7 +340,7 @@ pub fn characterize(kit: &Kit, ngspice: &Ngspice, netlists: &[PathBuf], sweep: &
     let models = [kit.devices.nmos.model.as_str(), kit.devices.pmos.model.as_str()];
     let mut pair = 0;
     for name in ["rotation_switch", "delay_cell"] {
-        let count = cells.cell(name)?.count_devices(&models);
+        let count = cells.cell(name)?.count_devices(&models).with_context(|| format!("subcircuit {name}"))?;
         ensure!(count > 0, "no {} or {} devices in subcircuit {name}", models[0], models[1]);
         pair += count;
     }

@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use anyhow::{bail, ensure, Result};
+use anyhow::{ensure, Context, Result};
 
 use crate::design::Description;
 use crate::kit::Kit;
@@ -17,19 +17,7 @@ pub fn extracted_devices(description: &Description, netlist: &Path, cell: &str) 
     ensure!(!cells.cells.is_empty(), "netlist {} holds no subcircuit", netlist.display());
     let subcircuit = cells.cell(cell)?;
 
-    // refuse lines that the count would skip, such as subcircuit instances
-    for line in &subcircuit.lines {
-        let Some(name) = line.split_whitespace().next() else { continue };
-        let is_device = name.to_lowercase().starts_with(['x', 'm']);
-        if is_device && !line.split_whitespace().any(|word| models.contains(&word.to_lowercase().as_str())) {
-            bail!(
-                "{cell} in {}: {name} is neither {} nor {}, and only a flat netlist of the kit's devices can be counted",
-                netlist.display(), models[0], models[1]
-            );
-        }
-    }
-
-    let count = subcircuit.count_devices(&models);
+    let count = subcircuit.count_devices(&models).with_context(|| format!("{cell} in {}", netlist.display()))?;
     ensure!(count > 0, "{cell} in {} has no devices", netlist.display());
     ensure!(count <= budget, "{cell} extracts to {count} devices, over its budget of {budget}");
     Ok(count)

@@ -116,7 +116,7 @@ impl Kit {
     /// A design rule in nanometres, by its name in the kit's rule document.
     pub fn rule(&self, name: &str) -> i64 {
         match self.rules.get(name) {
-            Some(value) => (value * 1000.0).round() as i64,
+            Some(value) => crate::nm(*value),
             None => panic!("kit {} has no rule {name}", self.name),
         }
     }
@@ -126,7 +126,7 @@ impl Kit {
     }
 
     pub fn grid_nm(&self) -> i64 {
-        (self.grid_um * 1000.0).round() as i64
+        crate::nm(self.grid_um)
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {

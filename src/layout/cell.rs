@@ -3,9 +3,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{bail, ensure, Context, Result};
 
 use super::{Label, Layout, Pin, Rect, Supply};
-use crate::design::{nm, Row};
+use crate::design::Row;
 use crate::kit::Kit;
 use crate::netlist::{Circuit, Kind, Role};
+use crate::nm;
 
 /// One finger of a device in a diffusion strip. A flipped finger has its drain on the left.
 #[derive(Debug, Clone)]
@@ -838,7 +839,7 @@ fn strips(circuit: &Circuit, slices: &[Slice], outward: &[String], rules: &Rules
                 ensure!(device.kind == kind, "{}: {} is placed in the wrong strip", circuit.name, device.name);
                 *used.entry(&device.name).or_insert(0) += 1;
                 starving &= device.role == Role::Starving;
-                let finger_width = rules.snap((device.finger_w_um() * 1000.0).round() as i64);
+                let finger_width = rules.snap(nm(device.finger_w_um()));
                 match width {
                     None => width = Some(finger_width),
                     Some(width) => ensure!(width == finger_width, "{}: {} differs in width from its strip", circuit.name, device.name),
@@ -851,7 +852,7 @@ fn strips(circuit: &Circuit, slices: &[Slice], outward: &[String], rules: &Rules
                     }
                     Some(Element::Gate { .. }) => unreachable!(),
                 }
-                elements.push(Element::Gate { net: device.gate.clone(), length: rules.snap((device.l_um * 1000.0).round() as i64) });
+                elements.push(Element::Gate { net: device.gate.clone(), length: rules.snap(nm(device.l_um)) });
                 elements.push(Element::Diffusion { net: right.clone(), contacted: true });
             }
             let gates: BTreeSet<&String> = elements

@@ -104,7 +104,7 @@ impl Circuit {
                 self.name, device.name, device.finger_w_um(), limits.min_w_um
             );
             // the layout draws W / fingers, so it must land on the grid to match the schematic
-            let width = (device.w_um * 1000.0).round() as i64;
+            let width = crate::nm(device.w_um);
             let grid = kit.grid_nm();
             ensure!(
                 width % (device.fingers as i64 * grid) == 0,

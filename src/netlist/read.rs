@@ -71,15 +71,25 @@ impl Subcircuits {
 
 impl Subcircuit {
     /// Device lines whose model is one of the given names.
-    pub fn count_devices(&self, models: &[&str]) -> usize {
-        self.lines
-            .iter()
-            .filter(|line| {
-                let words: Vec<String> = line.split_whitespace().map(str::to_lowercase).collect();
-                words.first().is_some_and(|name| name.starts_with('x') || name.starts_with('m'))
-                    && words.iter().any(|word| models.contains(&word.as_str()))
-            })
-            .count()
+    /// Devices of the given models. An instance line of any other model or subcircuit is refused,
+    /// because only a flat netlist of the kit's devices can be counted.
+    pub fn count_devices(&self, models: &[&str]) -> Result<usize> {
+        let mut count = 0;
+        for line in &self.lines {
+            let words: Vec<String> = line.split_whitespace().map(str::to_lowercase).collect();
+            let Some(name) = words.first() else { continue };
+            if !(name.starts_with('x') || name.starts_with('m')) {
+                continue;
+            }
+            ensure!(
+                words.iter().any(|word| models.contains(&word.as_str())),
+                "{} is neither {}, and only a flat netlist of the kit's devices can be counted",
+                line.split_whitespace().next().unwrap_or_default(),
+                models.join(" nor ")
+            );
+            count += 1;
+        }
+        Ok(count)
     }
 
     /// Internal nets named n1, n2 and so on, by number.
@@ -201,8 +211,9 @@ Xmn_bias2 x2n vbn vss vss sg13_lv_nmos w=17.1u l=0.13u ng=9
         let found = cells(PAIR).unwrap();
         let cell = found.cell("delay_cell").unwrap();
         assert_eq!(cell.ports, ["in", "out", "vbn", "vbp", "vdd", "vss"]);
-        assert_eq!(cell.count_devices(&["sg13_lv_nmos", "sg13_lv_pmos"]), 5);
-        assert_eq!(cell.count_devices(&["sg13_lv_pmos"]), 2);
+        assert_eq!(cell.count_devices(&["sg13_lv_nmos", "sg13_lv_pmos"]).unwrap(), 5);
+        let error = cell.count_devices(&["sg13_lv_pmos"]).unwrap_err().to_string();
+        assert!(error.contains("is neither sg13_lv_pmos"), "{error}");
         assert_eq!(cell.numbered_nets("n"), [1]);
         assert!(found.cell("line_pair").is_err());
     }
