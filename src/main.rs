@@ -37,7 +37,13 @@ const USAGE: &str = "usage:
       sizes the line's pair on KIT from its gm/ID tables and Pelgrom coefficients, then bias_gen,
       charge_pump and loop_cap from the pair's lock points; writes OUT/KIT.toml, the sized
       description, OUT/locks.txt, OUT/bias_gen.spice, OUT/charge_pump.spice, OUT/loop_cap.txt and
-      OUT/report.txt; with --pair-only the pair alone";
+      OUT/report.txt; with --pair-only the pair alone
+  spectral-taps bandwidth [--run-dir FOLDER]
+      the mixer bandwidth of the code against the -3 dB point of an ngspice transient of the
+      eight-path switch and capacitor network, run in FOLDER (build/bandwidth by default)
+  spectral-taps mc-taps-post [FILE]
+      the post step of mc_taps: spacings, H2 of the static line and after DSC, and the gain, from
+      the tap times in FILE ($SIGNOFF_DIR/taps.txt by default)";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -65,6 +71,12 @@ fn run(args: &[String]) -> Result<()> {
             Ok(())
         }
         ["pelgrom", kit, rest @ ..] => pelgrom(kit, rest),
+        ["bandwidth", rest @ ..] => bandwidth(rest),
+        ["mc-taps-post"] => {
+            let folder = std::env::var("SIGNOFF_DIR").context("SIGNOFF_DIR is not set, and no file of tap times is given")?;
+            mc_taps_post(&Path::new(&folder).join(spectral_taps::bench::mc_taps::FILE))
+        }
+        ["mc-taps-post", file] => mc_taps_post(Path::new(file)),
         ["help"] | ["--help"] => {
             println!("{USAGE}");
             Ok(())
@@ -375,5 +387,28 @@ fn pelgrom(kit: &str, args: &[&str]) -> Result<()> {
     let generator = format!("spectral-taps pelgrom {} {}", kit.name, args.join(" "));
     coefficients.write(&out, generator.trim_end())?;
     print!("{}", std::fs::read_to_string(&out).with_context(|| format!("cannot read {}", out.display()))?);
+    Ok(())
+}
+
+fn bandwidth(args: &[&str]) -> Result<()> {
+    let folder = match args {
+        [] => PathBuf::from("build/bandwidth"),
+        ["--run-dir", folder] => PathBuf::from(folder),
+        _ => bail!("{USAGE}"),
+    };
+    let (comparison, responses) = spectral_taps::bench::bandwidth::compare(&Ngspice::without_kit(), &folder)?;
+    let reference = responses.iter().find(|response| response.offset_hz == 0.0).map_or(f64::NAN, |response| response.bin1_v);
+    for response in &responses {
+        println!("offset {:7.1} kHz: bin 1 {:.5} V, {:6.2} dB", response.offset_hz / 1e3, response.bin1_v, 20.0 * (response.bin1_v / reference).log10());
+    }
+    println!("bandwidth_code_hz = {:.1}", comparison.code_hz);
+    println!("bandwidth_ngspice_hz = {:.1}", comparison.ngspice_hz);
+    println!("bandwidth_error_pct = {:.2}", comparison.error_pct());
+    comparison.check()
+}
+
+fn mc_taps_post(file: &Path) -> Result<()> {
+    let figures = spectral_taps::bench::mc_taps::Sweep::read(file)?.figures()?;
+    print!("{}", figures.to_text());
     Ok(())
 }

@@ -1,3 +1,5 @@
+pub mod bandwidth;
 pub mod delay;
 pub mod devices;
+pub mod mc_taps;
 pub mod ngspice;

@@ -20,6 +20,11 @@ pub struct Ngspice {
 }
 
 impl Ngspice {
+    /// ngspice for decks of ideal elements, which load no models.
+    pub fn without_kit() -> Ngspice {
+        Ngspice { program: "ngspice".into(), library: PathBuf::new(), osdi: Vec::new(), spiceinit: Vec::new() }
+    }
+
     pub fn for_kit(kit: &Kit) -> Result<Ngspice> {
         Ngspice::with_pdk_root(kit, std::env::var("PDK_ROOT").ok().as_deref())
     }
@@ -263,7 +268,7 @@ No. of Data Rows : 4029
     }
 
     fn draw(name: &str) -> f64 {
-        let ngspice = Ngspice { program: "ngspice".into(), library: PathBuf::from("no_models.lib"), osdi: Vec::new(), spiceinit: Vec::new() };
+        let ngspice = Ngspice::without_kit();
         let deck = "one random source\nv1 a 0 'agauss(0, 1, 1)'\nr1 a 0 1k\n.control\nop\nlet drawn = v(a)\nprint drawn\n.endc\n.end\n";
         let folder = Path::new("build/tests/ngspice_seed").join(name);
         ngspice.run(&folder, deck).unwrap().value("drawn").unwrap()
