@@ -25,8 +25,8 @@ This table holds the faults found in the design of the DSC timing front end befo
    * - R3
      - Errors tied to a position erase the DSC gain, and mc_taps could not see them.
      - serious
-     - open
-     - mc_taps bench, leakage unit test
+     - in progress
+     - mc_taps bench, leakage test against the closed form
    * - R4
      - vctrl locks near a rail at ss_hot and 600 MHz, where the pump loses headroom.
      - serious
@@ -194,8 +194,8 @@ R3. Position-tied errors and the H2 row
 
 :Failing case: At 400 MHz with a cell sigma of 2 to 2.5 % of T/8, a 3 ps error on the reference-fed position leaves H2 after DSC near -57 dBc. The median gain is then 12 to 16 dB, and 0 to 3 of 40 samples reach 20 dB where 21 are needed. A static phase error ε stretches the line to T + ε and adds (p + 1) ε / 8 at position p, and 10 ps of it leaves about 4 dB of gain. The last tap also drove the selected multiplexer gate and node, a load no other tap carried. The first mc_taps ran the open line with an ideal search to exactly T, so it saw none of these errors.
 :Fix: All errors tied to a position, the static phase error included, share a budget of 1 ps at 400 MHz. Every tap drives an identical feedback buffer ahead of the multiplexer, ref_line is driven by a replica of the cell's output inverter, and mc_taps runs the closed loop (dsc_dll).
-:Covered by: The h2_dsc row of the mc_taps bench (not built yet), and a unit test of the leakage code in the theory module against the closed form for a single position error and for a ramp (not built yet).
-:Status: Open. S2 adds an error of this kind that the bench as first described would miss.
+:Covered by: The h2_dsc row of the mc_taps bench (not built yet), and tests/theory.rs, which sets the leakage code of the theory module beside the first-order closed form for a single error at position 0 (0.5, 1 and 3 ps, either sign) and for the ramp (p + 1) e / 8 of a static phase error (1 and 10 ps, either sign), H2 and H3 at 400 MHz, within 0.5 dB. It passes. The post step of mc_taps (tests/mc_taps.rs) adds the disturbance of the live pump to every state before the DFT, so the held sweep cannot hide it.
+:Status: In progress. The leakage code and the post step are built and tested, and the bench that feeds them is not. S2 adds an error of this kind that the bench as first described would miss.
 
 R4. Control-voltage headroom
 ----------------------------

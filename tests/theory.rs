@@ -22,7 +22,10 @@ fn ramp(error: f64) -> Vec<f64> {
 }
 
 fn against_closed_form(errors: &[f64], k: usize) -> (f64, f64) {
-    (static_leakage_dbc(&sampled(errors), PERIOD, k).unwrap(), first_order_leakage_dbc(errors, PERIOD, k).unwrap())
+    let code = static_leakage_dbc(&sampled(errors), PERIOD, k).unwrap();
+    let closed = first_order_leakage_dbc(errors, PERIOD, k).unwrap();
+    println!("H{k} of {:?} ps: code {code:.3} dBc, closed form {closed:.3} dBc", errors.iter().map(|error| error * 1e12).collect::<Vec<_>>());
+    (code, closed)
 }
 
 #[test]

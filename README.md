@@ -118,6 +118,26 @@ spectral-taps size KIT [--block FILE] [--gmid FOLDER] [--pelgrom FILE] [--out FO
 
 sizes rotation_switch and delay_cell on KIT from the block description (designs/block.toml), the kit's gm/ID tables (build/gmid/KIT) and its Pelgrom coefficients (build/pelgrom/KIT.txt), and writes into FOLDER (build/size/KIT by default) the sized description KIT.toml, report.txt with the figures that decided each size, and locks.txt with the pair's lock points in the table model. It runs the charge devices at every corner and the trial pairs in ngspice, one run per corner for each step, in FOLDER/charges/ and FOLDER/pair/. The steps and the rules are in Sizing of the block from gm/ID tables. A missing or garbled table, coefficient file or block description, an ngspice error, a pair run that does not settle, a pair that misses the fast end, the slow end, the switch rule or the control window end the command with an error. A missed mismatch target is reported as missed in report.txt and judged by the tests.
 
+```
+spectral-taps bandwidth [--run-dir FOLDER]
+```
+
+sets the mixer bandwidth of the theory module, D frc with frc = 1 / (2 pi R C) from R = 5 kOhm and C = 10 pF (397.9 kHz at D = 1/8), beside an ngspice transient of benches/mixer_bandwidth.sp in FOLDER (build/bandwidth by default). The deck drives four eight-path networks of ideal switches and 10 pF capacitors from eight non-overlapping LO phases at 400 MHz, each with a tone at the LO plus an offset of 0, 300, 400 or 550 kHz, and prints the magnitude of bin 1 of the DFT of each network's eight capacitor voltages after six time constants. The -3 dB point is interpolated in dB against log frequency, and the command fails when the code's bandwidth lies more than 10 % from it or when the offsets do not bracket it. The fault bandwidth_d_dropped of the sign-off configuration runs it on a copy whose code leaves D out.
+
+```
+spectral-taps mc-taps-post [FILE]
+```
+
+is the post step of the mc_taps bench. It reads the tap times that the bench writes into its run folder (FILE, or taps.txt in $SIGNOFF_DIR) and prints spacing1_pct to spacing8_pct, h2_static_dbc, h2_dsc_dbc, h2_gain_db and h2_gain_met. The file holds a line `period T` and one line per measured period, `KIND STATE REF TAP0 ... TAP7`, with the rising edge of the reference on ref_line and of each tap in seconds:
+
+| KIND | STATE | Period |
+|---|---|---|
+| live | 0 | the last cycle with the pump live |
+| held | 0 to 7 | the first period of each state with the pump held |
+| second | 1 | the second period of state 1 |
+
+The spacings come from held state 0. The disturbance of the live pump (live less held state 0, position by position) is added to every state, and the change of state 1 from its first to its second period is added to states 1 to 7, before the states are averaged and the DFT is taken. h2_static_dbc is the H2 of state 0 with the pump disturbance, which is the live cycle itself, and h2_gain_met is 1 when the gain is at least 20 dB. A missing line or file, a line of another kind or state, a garbled number and a tap that does not rise after the one before it in the line, within two periods of the reference edge, end the command with an error and print no figure.
+
 ## Layout crates
 
 GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
@@ -130,12 +150,13 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | src/netlist/ | circuits, the SPICE writer, a reader of SPICE subcircuits and a switch-level evaluator used by the tests |
 | src/gmid/ | the gm/ID sweep, its tables and the look-up in them, the charge runs, and the Pelgrom coefficients with the Monte Carlo of single devices |
 | src/size/ | sizing from the tables: the pair (delay_cell, rotation_switch, the pair bench), the loop (bias_gen, charge_pump, loop_cap) and the logic cells (ref_driver, feedback_mux, pulse_gen, pfd) |
-| src/bench/ | the ngspice runner, the delay characterization and the count of extracted devices |
+| src/theory/ | the results of the reference used by the crate: the tap-variance law, the mixer bandwidth, the rotation schedule, the DFT and the harmonic leakage of a sampled sine |
+| src/bench/ | the ngspice runner, the delay characterization, the count of extracted devices, the bandwidth comparison and the post step of mc_taps |
 | src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
 | src/lef/ | the LEF writer |
 | src/cells/ | the topology and floorplan of each cell |
 | designs/ | block.toml, the block on every kit with the sizing rules, and ihp_sg13g2.toml, the sized description on SG13G2 that `make designs` writes |
-| benches/ | ngspice decks for sign-off and characterization |
+| benches/ | ngspice decks for sign-off, characterization and the comparisons with the theory |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
 | doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices and the first sizes of the logic cells |
