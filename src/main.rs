@@ -37,7 +37,10 @@ const USAGE: &str = "usage:
       sizes the line's pair on KIT from its gm/ID tables and Pelgrom coefficients, then bias_gen,
       charge_pump and loop_cap from the pair's lock points; writes OUT/KIT.toml, the sized
       description, OUT/locks.txt, OUT/bias_gen.spice, OUT/charge_pump.spice, OUT/loop_cap.txt and
-      OUT/report.txt; with --pair-only the pair alone";
+      OUT/report.txt; with --pair-only the pair alone
+  spectral-taps study [--lines N] [--seed S] [--out FOLDER]
+      H2 and H3 leakage of a model of the locked line against cell mismatch, with and without rotation;
+      writes FOLDER/table.md and FOLDER/leakage.png (build/dsc_study by default)";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -65,6 +68,7 @@ fn run(args: &[String]) -> Result<()> {
             Ok(())
         }
         ["pelgrom", kit, rest @ ..] => pelgrom(kit, rest),
+        ["study", rest @ ..] => study(rest),
         ["help"] | ["--help"] => {
             println!("{USAGE}");
             Ok(())
@@ -375,5 +379,66 @@ fn pelgrom(kit: &str, args: &[&str]) -> Result<()> {
     let generator = format!("spectral-taps pelgrom {} {}", kit.name, args.join(" "));
     coefficients.write(&out, generator.trim_end())?;
     print!("{}", std::fs::read_to_string(&out).with_context(|| format!("cannot read {}", out.display()))?);
+    Ok(())
+}
+
+fn study(args: &[&str]) -> Result<()> {
+    use spectral_taps::theory::study::{self, FLOORS_PS, GAIN_TARGET_DB, LOWEST_PCT, REFERENCE_GAIN_DB, REFERENCE_PCT};
+
+    let mut lines = study::DEFAULT_LINES;
+    let mut seed = study::DEFAULT_SEED;
+    let mut out = PathBuf::from("build/dsc_study");
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = |option: &str| words.next().copied().with_context(|| format!("{option} needs a value\n{USAGE}"));
+        match *word {
+            "--lines" => lines = value("--lines")?.parse().ok().filter(|&count| count > 0).context("--lines needs a count of 1 or more")?,
+            "--seed" => seed = value("--seed")?.parse().ok().context("--seed needs a whole number of 0 or more")?,
+            "--out" => out = PathBuf::from(value("--out")?),
+            other => bail!("unknown argument {other}\n{USAGE}"),
+        }
+    }
+
+    // no table or plot is left from an earlier run when this one fails
+    let table_path = out.join("table.md");
+    let plot_path = out.join("leakage.png");
+    for path in [&table_path, &plot_path] {
+        if path.exists() {
+            std::fs::remove_file(path).with_context(|| format!("cannot remove {}", path.display()))?;
+        }
+    }
+    let result = study::run(lines, seed)?;
+    let command = format!("spectral-taps study --lines {lines} --seed {seed} --out {}", out.display());
+    let table = result.table(&command)?;
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot make {}", out.display()))?;
+    spectral_taps::theory::study_plot::draw(&result, &plot_path, Path::new(spectral_taps::gmid::plot::FONT))?;
+    std::fs::write(&table_path, table).with_context(|| format!("cannot write {}", table_path.display()))?;
+
+    println!("study: {lines} lines, seed {seed}");
+    for (name, figure) in study::FIGURES {
+        println!("slope {name}: {:.2} dB/decade", result.slope(0.0, |point| figure(point).mean_power_dbc)?);
+    }
+    let reference = result.at(REFERENCE_PCT, 0.0)?;
+    println!(
+        "H2 gain at {REFERENCE_PCT} % of T/8, floor 0: {:.1} dB of the mean, {:.1} dB median (reference {REFERENCE_GAIN_DB} dB)",
+        reference.mean_gain_db(),
+        reference.median_gain_db
+    );
+    for floor in FLOORS_PS {
+        let lowest = result.at(LOWEST_PCT, floor)?;
+        print!("DSC H2 at {LOWEST_PCT} % of T/8, floor {floor} ps: {:.2} dBc", lowest.dsc_h2.mean_power_dbc);
+        if floor > 0.0 {
+            print!(", the floor alone {:.2} dBc", study::single_error_dbc(floor, 2)?);
+        }
+        println!();
+    }
+    for point in &result.position_points {
+        println!(
+            "error {} ps at position 0, cells at {} % of T/8: median H2 gain {:.1} dB, {:.2} of lines at {GAIN_TARGET_DB} dB",
+            point.floor_ps, point.mismatch_pct, point.median_gain_db, point.gain_share
+        );
+    }
+    println!("{}", table_path.display());
+    println!("{}", plot_path.display());
     Ok(())
 }

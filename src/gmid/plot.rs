@@ -12,7 +12,7 @@ pub const FONT: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
 
 const SIZE: (u32, u32) = (1000, 700);
 
-fn register_font(path: &Path) -> Result<()> {
+pub fn register_font(path: &Path) -> Result<()> {
     let bytes = std::fs::read(path).with_context(|| format!("cannot read the font {}", path.display()))?;
     // plotters keeps the font for the whole run
     let bytes: &'static [u8] = Box::leak(bytes.into_boxed_slice());
