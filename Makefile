@@ -4,7 +4,7 @@ DESCRIPTION := designs/ihp_sg13g2.toml
 SIGNOFF_CONFIG := signoff/dll_sg13g2.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells test check signoff pending characterize gmid gmid-plots pelgrom size designs clean
+.PHONY: all cells test check signoff pending characterize gmid gmid-plots pelgrom size designs study clean
 
 KITS := ihp-sg13g2 sky130A
 
@@ -71,6 +71,10 @@ designs: build/size/ihp-sg13g2/report.txt
 gmid-plots: $(BIN)
 	$(BIN) plot-gmid build/gmid/ihp-sg13g2 doc/gmid/ihp-sg13g2
 	$(BIN) plot-gmid build/gmid/sky130A doc/gmid/sky130A
+
+# the leakage study of the model line, committed with its generator
+study: $(BIN)
+	$(BIN) study --lines 300 --seed 1 --out doc/dsc_study
 
 clean:
 	rm -rf build

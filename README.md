@@ -66,6 +66,7 @@ Measured on 2026-12-21 on a clean clone of commit ca384db, with .ci/run held to 
 | `make size` | sizes the pair on both kits from the tables and the coefficients, into build/size/ihp-sg13g2/ and build/size/sky130A/ |
 | `make designs` | copies the sized SG13G2 description over designs/ihp_sg13g2.toml, which a test compares with the output of `make size` |
 | `make gmid-plots` | gm/ID against ID/W and fT against gm/ID at tt from the tables of `make gmid`, one PNG file each per device, into doc/gmid/ihp-sg13g2/ and doc/gmid/sky130A/ |
+| `make study` | the H2 and H3 leakage study of the model line, into doc/dsc_study/ (Leakage with and without rotation) |
 
 ## Command line
 
@@ -118,6 +119,12 @@ spectral-taps size KIT [--block FILE] [--gmid FOLDER] [--pelgrom FILE] [--out FO
 
 sizes rotation_switch and delay_cell on KIT from the block description (designs/block.toml), the kit's gm/ID tables (build/gmid/KIT) and its Pelgrom coefficients (build/pelgrom/KIT.txt), and writes into FOLDER (build/size/KIT by default) the sized description KIT.toml, report.txt with the figures that decided each size, and locks.txt with the pair's lock points in the table model. It runs the charge devices at every corner and the trial pairs in ngspice, one run per corner for each step, in FOLDER/charges/ and FOLDER/pair/. The steps and the rules are in Sizing of the block from gm/ID tables. A missing or garbled table, coefficient file or block description, an ngspice error, a pair run that does not settle, a pair that misses the fast end, the slow end, the switch rule or the control window end the command with an error. A missed mismatch target is reported as missed in report.txt and judged by the tests.
 
+```
+spectral-taps study [--lines N] [--seed S] [--out FOLDER]
+```
+
+computes the H2 and H3 leakage of a sine sampled by a model of the locked line against cell mismatch from 0.5 to 10 % of T/8, from state 0 alone and from the eight rotation states averaged, with an error of 0, 1 and 3 ps at position 0, and the median H2 gain for single errors of 0.5 to 2 ps at position 0 with cells at 2 and 3 % of T/8. N lines (default 300) are drawn once from seed S (default 1) and used at every point. It writes FOLDER/table.md and FOLDER/leakage.png (build/dsc_study by default) and prints the slopes, the gain at 4.5 % of T/8 and the table of single errors. The model and the figures are in Leakage with and without rotation. Zero lines, a seed that is not a whole number and a missing font are errors, and no table is left from an earlier run when the command fails.
+
 ## Layout crates
 
 GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
@@ -138,4 +145,4 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | benches/ | ngspice decks for sign-off and characterization |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices and the first sizes of the logic cells |
+| doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices, the first sizes of the logic cells and the leakage study with its generated table and plot |
