@@ -66,6 +66,7 @@ Measured on 2026-12-21 on a clean clone of commit ca384db, with .ci/run held to 
 | `make size` | sizes the pair on both kits from the tables and the coefficients, into build/size/ihp-sg13g2/ and build/size/sky130A/ |
 | `make designs` | copies the sized SG13G2 description over designs/ihp_sg13g2.toml, which a test compares with the output of `make size` |
 | `make gmid-plots` | gm/ID against ID/W and fT against gm/ID at tt from the tables of `make gmid`, one PNG file each per device, into doc/gmid/ihp-sg13g2/ and doc/gmid/sky130A/ |
+| `make study` | the H2 and H3 leakage study of the model line, into doc/dsc_study/ (Leakage with and without rotation) |
 
 ## Command line
 
@@ -138,6 +139,12 @@ is the post step of the mc_taps bench. It reads the tap times that the bench wri
 
 The spacings come from held state 0. The disturbance of the live pump (live less held state 0, position by position) is added to every state, and the change of state 1 from its first to its second period is added to states 1 to 7, before the states are averaged and the DFT is taken. h2_static_dbc is the H2 of state 0 with the pump disturbance, which is the live cycle itself, and h2_gain_met is 1 when the gain is at least 20 dB. A missing line or file, a line of another kind or state, a garbled number and a tap that does not rise after the one before it in the line, within two periods of the reference edge, end the command with an error and print no figure.
 
+```
+spectral-taps study [--lines N] [--seed S] [--out FOLDER]
+```
+
+computes the H2 and H3 leakage of a sine sampled by a model of the locked line against cell mismatch from 0.5 to 10 % of T/8, from state 0 alone and from the eight rotation states averaged, with an error of 0, 1 and 3 ps at position 0, and the median H2 gain for single errors of 0.5 to 2 ps at position 0 with cells at 2 and 3 % of T/8. N lines (default 300) are drawn once from seed S (default 1) and used at every point. It writes FOLDER/table.md and FOLDER/leakage.png (build/dsc_study by default) and prints the slopes, the gain at 4.5 % of T/8 and the table of single errors. The model and the figures are in Leakage with and without rotation. Zero lines, a seed that is not a whole number and a missing font are errors, and no table is left from an earlier run when the command fails.
+
 ## Layout crates
 
 GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
@@ -150,7 +157,7 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | src/netlist/ | circuits, the SPICE writer, a reader of SPICE subcircuits and a switch-level evaluator used by the tests |
 | src/gmid/ | the gm/ID sweep, its tables and the look-up in them, the charge runs, and the Pelgrom coefficients with the Monte Carlo of single devices |
 | src/size/ | sizing from the tables: the pair (delay_cell, rotation_switch, the pair bench), the loop (bias_gen, charge_pump, loop_cap) and the logic cells (ref_driver, feedback_mux, pulse_gen, pfd) |
-| src/theory/ | the results of the reference used by the crate: the tap-variance law, the mixer bandwidth, the rotation schedule, the DFT and the harmonic leakage of a sampled sine |
+| src/theory/ | the results of the reference used by the crate: the tap-variance law, the mixer bandwidth, the rotation schedule, the DFT and the harmonic leakage of a sampled sine, and the leakage study of a model line |
 | src/bench/ | the ngspice runner, the delay characterization, the count of extracted devices, the bandwidth comparison and the post step of mc_taps |
 | src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
 | src/lef/ | the LEF writer |
@@ -159,4 +166,4 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | benches/ | ngspice decks for sign-off, characterization and the comparisons with the theory |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices and the first sizes of the logic cells |
+| doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices, the first sizes of the logic cells and the leakage study with its generated table and plot |
