@@ -15,7 +15,7 @@ const HALF_S: f64 = 4e-9;
 const START_S: f64 = 0.1e-9;
 
 /// A minimum inverter in the kit's least widths times the block's multiples.
-fn inverter(kit: &Kit, name: &str, nmos: f64, pmos: f64) -> Circuit {
+pub fn inverter(kit: &Kit, name: &str, nmos: f64, pmos: f64) -> Circuit {
     let device = |kind: Kind, multiple: f64| {
         let (limits, rail, prefix) = match kind {
             Kind::Nmos => (&kit.devices.nmos, "vss", "mn"),
