@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, ensure, Context, Result};
 use spectral_taps::bench::delay::{self, Sweep, LOCK_STEPS, SETTLE};
 use spectral_taps::bench::devices;
+use spectral_taps::bench::line_variance::{self, Bench};
 use spectral_taps::bench::ngspice::Ngspice;
 use spectral_taps::cells;
 use spectral_taps::design::Description;
@@ -37,7 +38,9 @@ const USAGE: &str = "usage:
       sizes the line's pair on KIT from its gm/ID tables and Pelgrom coefficients, then bias_gen,
       charge_pump and loop_cap from the pair's lock points; writes OUT/KIT.toml, the sized
       description, OUT/locks.txt, OUT/bias_gen.spice, OUT/charge_pump.spice, OUT/loop_cap.txt and
-      OUT/report.txt; with --pair-only the pair alone";
+      OUT/report.txt; with --pair-only the pair alone
+  spectral-taps tap-variance DESCRIPTION [--samples N] [--corner NAME] [--jobs N] [--run-dir FOLDER]
+      tap sigmas of a Monte Carlo of the schematic line held at one period against the tap-variance law";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -65,6 +68,7 @@ fn run(args: &[String]) -> Result<()> {
             Ok(())
         }
         ["pelgrom", kit, rest @ ..] => pelgrom(kit, rest),
+        ["tap-variance", description, rest @ ..] => tap_variance(Path::new(description), rest),
         ["help"] | ["--help"] => {
             println!("{USAGE}");
             Ok(())
@@ -375,5 +379,47 @@ fn pelgrom(kit: &str, args: &[&str]) -> Result<()> {
     let generator = format!("spectral-taps pelgrom {} {}", kit.name, args.join(" "));
     coefficients.write(&out, generator.trim_end())?;
     print!("{}", std::fs::read_to_string(&out).with_context(|| format!("cannot read {}", out.display()))?);
+    Ok(())
+}
+
+fn tap_variance(path: &Path, args: &[&str]) -> Result<()> {
+    let description = Description::from_file(path)?;
+    let kit = Kit::by_name(&description.kit)?;
+    let block = size::Block::from_file(Path::new("designs/block.toml"))?;
+    let mut samples = line_variance::DEFAULT_SAMPLES;
+    let mut corner = "tt".to_string();
+    let mut jobs = 2;
+    let mut run_dir = PathBuf::from("build/tap_variance");
+
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = |option: &str| words.next().copied().with_context(|| format!("{option} needs a value\n{USAGE}"));
+        match *word {
+            "--samples" => samples = value("--samples")?.parse().ok().filter(|&count| count >= 2).context("--samples needs a count of 2 or more")?,
+            "--corner" => corner = value("--corner")?.to_string(),
+            "--jobs" => jobs = value("--jobs")?.parse().ok().filter(|&count| count > 0).context("--jobs needs a count of 1 or more")?,
+            "--run-dir" => run_dir = PathBuf::from(value("--run-dir")?),
+            other => bail!("unknown argument {other}\n{USAGE}"),
+        }
+    }
+    let corner = kit.corner(&corner)?.clone();
+    let ngspice = Ngspice::for_kit(&kit)?;
+    let run_dir = std::path::absolute(&run_dir)?;
+    let bench = Bench { kit: &kit, ngspice: &ngspice, description: &description, block: &block, corner: &corner, period_s: 1.0 / description.fref_min_hz };
+    let outcome = bench.run_all(samples, jobs, &run_dir)?;
+    print!("{}", outcome.report());
+
+    // the sizing's own figure, for comparison only
+    let report = PathBuf::from("build/size").join(&kit.name).join("report.txt");
+    match std::fs::read_to_string(&report) {
+        Ok(text) => {
+            let predicted = line_variance::sizing_mismatch(&text, &corner.name, description.fref_min_hz).with_context(|| format!("{}", report.display()))?;
+            println!("pair mismatch predicted by the sizing: {:.2} % of T/8 (starving devices only, {})", predicted * 100.0, report.display());
+        }
+        Err(_) => println!("pair mismatch predicted by the sizing: not printed, {} is missing (make size)", report.display()),
+    }
+
+    let worst = outcome.worst()?;
+    ensure!(outcome.met(), "tap {}: the law's {:.2} ps lies outside the band of the measured {:.2} ps", worst.tap, worst.law_s * 1e12, worst.measured_s * 1e12);
     Ok(())
 }
