@@ -52,6 +52,7 @@ Measured on 2026-12-21 on a clean clone of commit ca384db, with .ci/run held to 
 | build/gmid/KIT/MODEL_CORNER.txt | the gm/ID tables of `make gmid`, and build/gmid/KIT/runs/ their run folders |
 | build/pelgrom/KIT.txt | the Pelgrom coefficients of `spectral-taps pelgrom KIT`, and build/pelgrom/KIT/ its run folders |
 | build/size/KIT/ | the sized description KIT.toml, report.txt, the lock points locks.txt, and the run folders of the charge runs and the pair runs of `spectral-taps size KIT` |
+| build/tap_variance/ | the run folders of `spectral-taps tap-variance`, one for each search step, the line without mismatch and the two Monte Carlo runs |
 | build/ci-times.txt | the phase times of the last .ci/run |
 
 ## Other targets
@@ -118,6 +119,12 @@ spectral-taps size KIT [--block FILE] [--gmid FOLDER] [--pelgrom FILE] [--out FO
 
 sizes rotation_switch and delay_cell on KIT from the block description (designs/block.toml), the kit's gm/ID tables (build/gmid/KIT) and its Pelgrom coefficients (build/pelgrom/KIT.txt), and writes into FOLDER (build/size/KIT by default) the sized description KIT.toml, report.txt with the figures that decided each size, and locks.txt with the pair's lock points in the table model. It runs the charge devices at every corner and the trial pairs in ngspice, one run per corner for each step, in FOLDER/charges/ and FOLDER/pair/. The steps and the rules are in Sizing of the block from gm/ID tables. A missing or garbled table, coefficient file or block description, an ngspice error, a pair run that does not settle, a pair that misses the fast end, the slow end, the switch rule or the control window end the command with an error. A missed mismatch target is reported as missed in report.txt and judged by the tests.
 
+```
+spectral-taps tap-variance DESCRIPTION [--samples N] [--corner NAME] [--jobs N] [--run-dir FOLDER]
+```
+
+compares the tap sigmas of a Monte Carlo of the schematic line with the tap-variance law, at the lowest reference frequency of the description. Each sample is a line of the description's pairs in rotation state 0, with bias sources of its own through the planned bias_gen transfer and 2 kOhm, and one rising edge runs down it. A search on the line without mismatch finds where the last tap lies one period after ref. The samples (40 by default) then run as instances of one ngspice run at 3 mV below and one at 3 mV above that point, with the mismatch section of the corner (tt by default), --jobs runs at once (2 by default), in FOLDER (build/tap_variance by default). Each sample is held at its own lock point by interpolation in vctrl, and the law takes its cell sigma from the same samples. The command prints for every tap the measured sigma, the law's and the 95 % band of the measured one, then the cell sigma, the lock points, the residual of the hold, the time of every run and, for comparison, the pair mismatch of build/size/KIT/report.txt when that file is there. A tap whose law lies outside its band, an ngspice error, a missing or garbled measure (a tap that does not rise before the stop time among them) and two runs that did not draw the same mismatch end the command with an error. The bench and its figures are in Tap spread of the line.
+
 ## Layout crates
 
 GDS is written with gds21 and LEF with lef21, both from the Layout21 project on crates.io. Coordinates are integer nanometres, and the GDS dates are pinned to the epoch so that a rebuild gives the same file.
@@ -130,7 +137,7 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | src/netlist/ | circuits, the SPICE writer, a reader of SPICE subcircuits and a switch-level evaluator used by the tests |
 | src/gmid/ | the gm/ID sweep, its tables and the look-up in them, the charge runs, and the Pelgrom coefficients with the Monte Carlo of single devices |
 | src/size/ | sizing from the tables: the pair (delay_cell, rotation_switch, the pair bench), the loop (bias_gen, charge_pump, loop_cap) and the logic cells (ref_driver, feedback_mux, pulse_gen, pfd) |
-| src/bench/ | the ngspice runner, the delay characterization and the count of extracted devices |
+| src/bench/ | the ngspice runner, the delay characterization, the count of extracted devices and the Monte Carlo of the line against the tap-variance law |
 | src/layout/ | the cell generator (transistor strips, taps, wells, routing channel) and the GDS writer |
 | src/lef/ | the LEF writer |
 | src/cells/ | the topology and floorplan of each cell |
@@ -138,4 +145,4 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | benches/ | ngspice decks for sign-off and characterization |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices and the first sizes of the logic cells |
+| doc/ | design review table, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices, the first sizes of the logic cells and the tap spread of the line |
