@@ -48,7 +48,7 @@ const USAGE: &str = "usage:
   spectral-taps study [--lines N] [--seed S] [--out FOLDER]
       H2 and H3 leakage of a model of the locked line against cell mismatch, with and without rotation;
       writes FOLDER/table.md and FOLDER/leakage.png (build/dsc_study by default)
-  spectral-taps tap-variance DESCRIPTION [--samples N] [--corner NAME] [--jobs N] [--run-dir FOLDER]
+  spectral-taps tap-variance DESCRIPTION [--samples N] [--corner NAME] [--run-dir FOLDER]
       tap sigmas of a Monte Carlo of the schematic line held at one period against the tap-variance law";
 
 fn main() -> ExitCode {
@@ -488,7 +488,6 @@ fn tap_variance(path: &Path, args: &[&str]) -> Result<()> {
     let block = size::Block::from_file(Path::new("designs/block.toml"))?;
     let mut samples = line_variance::DEFAULT_SAMPLES;
     let mut corner = "tt".to_string();
-    let mut jobs = 2;
     let mut run_dir = PathBuf::from("build/tap_variance");
 
     let mut words = args.iter();
@@ -497,7 +496,6 @@ fn tap_variance(path: &Path, args: &[&str]) -> Result<()> {
         match *word {
             "--samples" => samples = value("--samples")?.parse().ok().filter(|&count| count >= 2).context("--samples needs a count of 2 or more")?,
             "--corner" => corner = value("--corner")?.to_string(),
-            "--jobs" => jobs = value("--jobs")?.parse().ok().filter(|&count| count > 0).context("--jobs needs a count of 1 or more")?,
             "--run-dir" => run_dir = PathBuf::from(value("--run-dir")?),
             other => bail!("unknown argument {other}\n{USAGE}"),
         }
@@ -506,7 +504,7 @@ fn tap_variance(path: &Path, args: &[&str]) -> Result<()> {
     let ngspice = Ngspice::for_kit(&kit)?;
     let run_dir = std::path::absolute(&run_dir)?;
     let bench = Bench { kit: &kit, ngspice: &ngspice, description: &description, block: &block, corner: &corner, period_s: 1.0 / description.fref_min_hz };
-    let outcome = bench.run_all(samples, jobs, &run_dir)?;
+    let outcome = bench.run_all(samples, &run_dir)?;
     print!("{}", outcome.report());
 
     // the sizing's own figure, for comparison only

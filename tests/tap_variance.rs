@@ -6,8 +6,8 @@ use std::process::Command;
 use common::judge;
 
 use spectral_taps::bench::line_variance::{
-    band, chi_square_quantile, lock_point, pooled_sigma, read_line, sample_sigma, sizing_mismatch, statistics, worst, Bench, Residual, Tap,
-    Times, SAME_DRAWS_LIMIT,
+    band, chi_square_quantile, pooled_sigma, read_line, sample_sigma, sizing_mismatch, statistics, worst, Bench, Residual, Response, Tap, Times,
+    OFFSET_V,
 };
 use spectral_taps::bench::ngspice::{Ngspice, Output};
 use spectral_taps::design::Description;
@@ -36,7 +36,7 @@ fn monte_carlo_of_the_line_against_the_law() {
     let ngspice = Ngspice::for_kit(&kit).unwrap();
     let corner = kit.corner("tt").unwrap().clone();
     let bench = Bench { kit: &kit, ngspice: &ngspice, description: &description, block: &block, corner: &corner, period_s: 1.0 / description.fref_min_hz };
-    let outcome = bench.run_all(40, 2, &folder("monte_carlo")).unwrap_or_else(|error| panic!("{error:#}"));
+    let outcome = bench.run_all(40, &folder("monte_carlo")).unwrap_or_else(|error| panic!("{error:#}"));
     print!("{}", outcome.report());
     match std::fs::read_to_string("build/size/ihp-sg13g2/report.txt") {
         Ok(text) => println!("pair mismatch predicted by the sizing: {:.2} % of T/8", sizing_mismatch(&text, "tt", 400e6).unwrap() * 100.0),
@@ -127,7 +127,7 @@ fn fewer_than_two_samples_are_refused() {
     assert!(band(1e-12, 1).is_err());
     assert!(pooled_sigma(&[vec![1.0, 2.0], vec![3.0]]).is_err());
     let line: Times = (1..=8).map(|tap| tap as f64 * PERIOD / 8.0).collect();
-    let error = statistics(PERIOD, [0.45, 0.46], std::slice::from_ref(&line), std::slice::from_ref(&line)).unwrap_err().to_string();
+    let error = statistics(PERIOD, &straight(), std::slice::from_ref(&line)).unwrap_err().to_string();
     assert!(error.contains("1 samples give no spread"), "{error}");
 }
 
@@ -153,9 +153,14 @@ fn missing_or_garbled_tap_fails() {
     assert!(read_line(&Output::parse(RUN), 1, 3).is_err());
 }
 
-/// Lines of cells T/8 (1 + e) (1 - 10 (vctrl - 0.45)), linear in vctrl as the hold takes them.
-fn lines(cells: &[Vec<f64>], vctrl: f64) -> Vec<Times> {
-    let scale = 1.0 - 10.0 * (vctrl - 0.45);
+/// How fast the made-up line speeds up, per volt of vctrl: 100 ps/mV at 400 MHz, near the 34 ps/mV
+/// of the sized line, so that lines of cells at 3 % lock within the span of the runs.
+const SPEED_UP: f64 = 40.0;
+
+/// Lines of cells T/8 (1 + e) (1 - SPEED_UP (vctrl - 0.45) + bend (vctrl - 0.45)^2).
+fn lines(cells: &[Vec<f64>], vctrl: f64, bend: f64) -> Vec<Times> {
+    let change = vctrl - 0.45;
+    let scale = 1.0 - SPEED_UP * change + bend * change * change;
     cells
         .iter()
         .map(|errors| {
@@ -168,6 +173,16 @@ fn lines(cells: &[Vec<f64>], vctrl: f64) -> Vec<Times> {
         .collect()
 }
 
+fn response(bend: f64) -> Response {
+    let nominal = vec![vec![0.0; 8]];
+    let at = |vctrl: f64| lines(&nominal, vctrl, bend).remove(0);
+    Response::new((0.45 - OFFSET_V, &at(0.45 - OFFSET_V)), (0.45, &at(0.45)), (0.45 + OFFSET_V, &at(0.45 + OFFSET_V))).unwrap()
+}
+
+fn straight() -> Response {
+    response(0.0)
+}
+
 fn draw_cells(samples: usize, sigma: f64, seed: u64) -> Vec<Vec<f64>> {
     let mut normal = Normal::new(seed);
     (0..samples).map(|_| (0..8).map(|_| sigma * normal.draw()).collect()).collect()
@@ -175,13 +190,13 @@ fn draw_cells(samples: usize, sigma: f64, seed: u64) -> Vec<Vec<f64>> {
 
 #[test]
 fn law_holds_for_a_made_up_line() {
-    // 20000 lines give each sigma to about 0.5 %; held delays would put sigma_e sqrt(7/8) low
+    // 20000 lines give each sigma to about 0.5 %; held delays would put sigma_e sqrt(7/8) low.
+    // The samples move with vctrl in proportion to their own delays, the hold as the line
+    // without mismatch does, which the tolerance of 3 % must absorb.
     let cells = draw_cells(20000, 0.03, 11);
-    let vctrl = [0.445, 0.455];
-    let statistics = statistics(PERIOD, vctrl, &lines(&cells, vctrl[0]), &lines(&cells, vctrl[1])).unwrap();
+    let statistics = statistics(PERIOD, &straight(), &lines(&cells, 0.45, 0.0)).unwrap();
     assert!((statistics.cell_sigma / 0.03 - 1.0).abs() < 0.02, "{}", statistics.cell_sigma);
     assert!(statistics.last_tap_s < 1e-18);
-    assert!(statistics.draws_ratio < 0.2, "{}", statistics.draws_ratio);
     for tap in &statistics.taps {
         assert!((tap.measured_s / tap.law_s - 1.0).abs() < 0.03, "{}", tap.line());
         assert!((tap.law_s / tap_sigma_s(tap.tap, 8, PERIOD, statistics.cell_sigma).unwrap() - 1.0).abs() < 1e-12);
@@ -191,49 +206,67 @@ fn law_holds_for_a_made_up_line() {
 }
 
 #[test]
-fn runs_with_other_draws_are_refused() {
-    // two samples: the last tap spreads 10 ps / sqrt(2) x 2, its change c / sqrt(2) x 2
-    let line = |last_error: f64| -> Times { (1..=8).map(|tap| tap as f64 * PERIOD / 8.0 + if tap == 8 { last_error } else { 0.0 }).collect() };
-    let run = |change: f64| {
-        let low = vec![line(10e-12), line(-10e-12)];
-        let high = vec![line(10e-12 - 100e-12 - change), line(-10e-12 - 100e-12 + change)];
-        statistics(PERIOD, [0.45, 0.46], &low, &high)
-    };
-    assert!(run(10e-12 * (SAME_DRAWS_LIMIT - 0.01)).is_ok());
-    let error = format!("{:#}", run(10e-12 * (SAME_DRAWS_LIMIT + 0.01)).unwrap_err());
-    assert!(error.contains("drew different mismatch"), "{error}");
+fn hold_follows_a_bent_response() {
+    // a line one per cent slow moves as the line without mismatch does and locks where the
+    // parabola of its last tap has come down by 0.01 T
+    let bend = 4000.0;
+    let response = response(bend);
+    let slow: Times = lines(&[vec![0.0; 8]], 0.45, bend).remove(0).iter().map(|time| time * 1.01).collect();
+    let (change, held) = response.hold(&slow, PERIOD).unwrap();
+    assert!((-SPEED_UP * change + bend * change * change + 0.01).abs() < 1e-12, "{change}");
+    assert!(change > 0.0 && (change - 0.01 / SPEED_UP).abs() > 1e-6, "{change}");
+    assert!((held[7] - PERIOD).abs() < 1e-18);
+    assert!((held[3] - PERIOD / 2.0).abs() < 1e-15, "{}", held[3]);
+}
+
+#[test]
+fn lock_outside_the_runs_is_refused() {
+    // the last tap comes SPEED_UP T per volt earlier, so an error of e T needs e / SPEED_UP V
+    let response = straight();
+    let shifted = |error: f64| -> Times { (1..=8).map(|tap| tap as f64 * PERIOD / 8.0 * (1.0 + error)).collect() };
+    assert!(response.hold(&shifted(SPEED_UP * OFFSET_V * 0.99), PERIOD).is_ok());
+    let error = format!("{:#}", response.hold(&shifted(SPEED_UP * OFFSET_V * 1.01), PERIOD).unwrap_err());
+    assert!(error.contains("outside the 3.0 mV of the runs"), "{error}");
+    assert!(response.hold(&shifted(-SPEED_UP * OFFSET_V * 0.99), PERIOD).is_ok());
+    assert!(response.hold(&shifted(-SPEED_UP * OFFSET_V * 1.01), PERIOD).is_err());
 }
 
 #[test]
 fn garbled_runs_are_refused() {
     let cells = draw_cells(4, 0.03, 3);
-    let (low, high) = (lines(&cells, 0.445), lines(&cells, 0.455));
-    let mut broken = high.clone();
+    let samples = lines(&cells, 0.45, 0.0);
+    let mut broken = samples.clone();
     broken[2][3] = f64::NAN;
-    assert!(statistics(PERIOD, [0.445, 0.455], &low, &broken).unwrap_err().to_string().contains("not a number"));
-    let mut short = high.clone();
+    assert!(statistics(PERIOD, &straight(), &broken).unwrap_err().to_string().contains("not a number"));
+    let mut short = samples.clone();
     short[1].pop();
-    assert!(statistics(PERIOD, [0.445, 0.455], &low, &short).is_err());
-    assert!(statistics(PERIOD, [0.445, 0.455], &low, &high[..3]).is_err());
-    // the last tap must come earlier as vctrl rises
-    assert!(format!("{:#}", statistics(PERIOD, [0.455, 0.445], &low, &high).unwrap_err()).contains("does not come earlier"));
-    let flat: Times = vec![1e-10, 2e-10];
-    assert!(lock_point((0.45, &flat), (0.46, &flat), 2e-10).is_err());
+    assert!(statistics(PERIOD, &straight(), &short).is_err());
+
+    // the last tap must come earlier as vctrl rises, and the runs must be equally spaced upwards
+    let nominal = vec![vec![0.0; 8]];
+    let at = |vctrl: f64| lines(&nominal, vctrl, 0.0).remove(0);
+    let error = format!("{:#}", Response::new((0.453, &at(0.447)), (0.45, &at(0.45)), (0.447, &at(0.453))).unwrap_err());
+    assert!(error.contains("equally spaced"), "{error}");
+    let error = format!("{:#}", Response::new((0.447, &at(0.453)), (0.45, &at(0.45)), (0.453, &at(0.447))).unwrap_err());
+    assert!(error.contains("does not come earlier"), "{error}");
+    assert!(Response::new((0.447, &at(0.447)), (0.45, &at(0.45)), (0.454, &at(0.454))).is_err());
+    let mut garbled = at(0.45);
+    garbled[5] = f64::INFINITY;
+    assert!(Response::new((0.447, &at(0.447)), (0.45, &garbled), (0.453, &at(0.453))).is_err());
+    assert!(Response::new((0.447, &at(0.447)), (0.45, &at(0.45)[..7]), (0.453, &at(0.453))).is_err());
 }
 
 #[test]
 fn hold_residual_of_a_straight_line_is_nil() {
-    let cells = vec![vec![0.01, -0.02, 0.0, 0.03, -0.01, 0.0, 0.02, -0.03]];
-    let (low, middle, high) = (lines(&cells, 0.445), lines(&cells, 0.45), lines(&cells, 0.455));
-    let residual = Residual::new((0.445, &low[0]), (0.45, &middle[0]), (0.455, &high[0]), PERIOD).unwrap();
-    assert!(residual.last_s.abs() < 1e-20 && residual.worst_s.abs() < 1e-20, "{residual:?}");
+    let centre = lines(&[vec![0.01, -0.02, 0.0, 0.03, -0.01, 0.0, 0.02, -0.03]], 0.45, 0.0).remove(0);
+    let residual = Residual::new(&straight(), &centre, PERIOD).unwrap();
+    assert!(residual.last_s.abs() < 1e-20 && residual.worst_s.abs() < 1e-16, "{residual:?}");
 
-    // the middle line must lie within 5 % of one period
-    let stretched = |factor: f64| -> Vec<Times> { [&low, &middle, &high].iter().map(|line| line[0].iter().map(|time| time * factor).collect()).collect() };
+    // the centre line must lie within 5 % of one period
     for (factor, fits) in [(1.049, true), (1.051, false), (0.951, true), (0.949, false)] {
-        let lines = stretched(factor);
-        let result = Residual::new((0.445, &lines[0]), (0.45, &lines[1]), (0.455, &lines[2]), PERIOD);
-        assert_eq!(result.is_ok(), fits, "{factor}");
+        let stretched: Times = (1..=8).map(|tap| tap as f64 * PERIOD / 8.0 * factor).collect();
+        let wide = Response { step_v: 0.01, ..straight() };
+        assert_eq!(Residual::new(&wide, &stretched, PERIOD).is_ok(), fits, "{factor}");
     }
 }
 
@@ -252,7 +285,7 @@ fn command_refuses_bad_arguments() {
         (vec!["tests/cases/no_such_description.toml"], "cannot read"),
         (vec!["designs/ihp_sg13g2.toml", "--samples", "1"], "--samples needs a count of 2 or more"),
         (vec!["designs/ihp_sg13g2.toml", "--corner", "sf"], "no corner sf"),
-        (vec!["designs/ihp_sg13g2.toml", "--jobs", "0"], "--jobs needs a count of 1 or more"),
+        (vec!["designs/ihp_sg13g2.toml", "--jobs", "2"], "unknown argument --jobs"),
         (vec!["designs/ihp_sg13g2.toml", "--seed", "2"], "unknown argument --seed"),
     ] {
         let output = Command::new(BINARY).arg("tap-variance").args(&args).output().unwrap();

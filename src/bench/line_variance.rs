@@ -13,9 +13,10 @@ use crate::size::Block;
 use crate::theory::variance::tap_sigma_s;
 
 pub const DEFAULT_SAMPLES: usize = 40;
-/// The two Monte Carlo runs lie this far below and above the nominal lock point. The lock points
-/// of single samples spread about 0.7 mV at tt (a tap-8 spread near 24 ps over a gain near
-/// 34 ps/mV), so nearly every sample is interpolated, not extrapolated.
+/// The line without mismatch runs this far below and above its lock point, and the parabola
+/// through the three runs gives every tap's response to vctrl. The lock points of single samples
+/// spread about 0.7 mV at tt (a tap-8 spread near 24 ps over a gain near 34 ps/mV), so every
+/// sample is held inside that span.
 pub const OFFSET_V: f64 = 0.003;
 /// Two-sided confidence of the band of a measured sigma.
 pub const CONFIDENCE: f64 = 0.95;
@@ -34,12 +35,11 @@ const SEARCH_RUNS: usize = 10;
 /// The nominal search ends within 1 % of one period, about 1 mV from the lock point, and the
 /// nominal run at the two Monte Carlo points gives the lock point itself.
 const SEARCH_TOLERANCE: f64 = 0.01;
-/// The Monte Carlo runs stop this fraction of the period after the nominal line's last tap at the
-/// lower run point, about six sigma of a sample's last tap at tt.
+/// The Monte Carlo run stops this fraction of the period after the nominal line's last tap at the
+/// lock point, about six sigma of a sample's last tap at tt.
 const STOP_MARGIN: f64 = 0.06;
-/// Both Monte Carlo runs must draw the same mismatch for each line. The change of tap 8 between
-/// the runs then spreads far less than tap 8 itself (about 0.1), where other draws give sqrt(2).
-pub const SAME_DRAWS_LIMIT: f64 = 0.5;
+/// Newton steps of the hold, whose parabola is nearly straight.
+const HOLD_STEPS: usize = 8;
 
 fn mean(values: &[f64]) -> f64 {
     values.iter().sum::<f64>() / values.len() as f64
@@ -249,30 +249,69 @@ pub fn read_line(output: &Output, line: usize, taps: usize) -> Result<Times> {
     Ok(times)
 }
 
-/// Every tap of a line at `vctrl`, linear in vctrl between its two runs.
-pub fn between(low: (f64, &[f64]), high: (f64, &[f64]), vctrl: f64) -> Result<Times> {
-    ensure!(low.1.len() == high.1.len() && !low.1.is_empty(), "the two runs give {} and {} taps", low.1.len(), high.1.len());
-    ensure!(high.0 != low.0, "both runs are at vctrl {} V", low.0);
-    let share = (vctrl - low.0) / (high.0 - low.0);
-    Ok(low.1.iter().zip(high.1).map(|(a, b)| a + (b - a) * share).collect())
+/// Every tap of the line without mismatch against vctrl near its lock point: the parabola through
+/// its runs at the centre and OFFSET_V either side.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Response {
+    pub centre_v: f64,
+    pub step_v: f64,
+    /// d(tap time)/d(vctrl) at the centre, s/V
+    pub slope: Vec<f64>,
+    /// half the second derivative, s/V^2
+    pub curvature: Vec<f64>,
 }
 
-/// The vctrl at which the last tap lies exactly one period after ref, linear between two runs.
-pub fn lock_point(low: (f64, &[f64]), high: (f64, &[f64]), period_s: f64) -> Result<f64> {
-    let (Some(&slow), Some(&fast)) = (low.1.last(), high.1.last()) else { anyhow::bail!("a run gives no taps") };
-    let slope = (fast - slow) / (high.0 - low.0);
-    ensure!(
-        slope.is_finite() && slope < 0.0,
-        "the last tap does not come earlier as vctrl rises ({:.2} ps at {} V, {:.2} ps at {} V)",
-        slow * 1e12,
-        low.0,
-        fast * 1e12,
-        high.0
-    );
-    Ok(low.0 + (period_s - slow) / slope)
+impl Response {
+    pub fn new(low: (f64, &[f64]), centre: (f64, &[f64]), high: (f64, &[f64])) -> Result<Response> {
+        let taps = centre.1.len();
+        ensure!(taps >= 2 && low.1.len() == taps && high.1.len() == taps, "the three lines give {}, {} and {} taps", low.1.len(), taps, high.1.len());
+        let step = high.0 - centre.0;
+        ensure!(step > 0.0 && ((centre.0 - low.0) / step - 1.0).abs() < 1e-6, "the runs at {} V, {} V and {} V are not equally spaced upwards", low.0, centre.0, high.0);
+        let values = low.1.iter().chain(centre.1).chain(high.1);
+        ensure!(values.into_iter().all(|time| time.is_finite()), "a tap of the line without mismatch is not a number");
+        let slope: Vec<f64> = (0..taps).map(|tap| (high.1[tap] - low.1[tap]) / (2.0 * step)).collect();
+        let curvature = (0..taps).map(|tap| (high.1[tap] - 2.0 * centre.1[tap] + low.1[tap]) / (2.0 * step * step)).collect();
+        ensure!(
+            slope[taps - 1] < 0.0,
+            "the last tap does not come earlier as vctrl rises ({:.2} ps at {} V, {:.2} ps at {} V)",
+            low.1[taps - 1] * 1e12,
+            low.0,
+            high.1[taps - 1] * 1e12,
+            high.0
+        );
+        Ok(Response { centre_v: centre.0, step_v: step, slope, curvature })
+    }
+
+    fn shift(&self, tap: usize, change_v: f64) -> f64 {
+        self.slope[tap] * change_v + self.curvature[tap] * change_v * change_v
+    }
+
+    /// The change of vctrl from the centre that puts the last tap of a line run at the centre
+    /// exactly one period after ref, and the line's taps there. The line is taken to move as the
+    /// line without mismatch does, which leaves errors of the second order in its mismatch.
+    pub fn hold(&self, times: &[f64], period_s: f64) -> Result<(f64, Times)> {
+        let taps = self.slope.len();
+        ensure!(times.len() == taps, "a line of {} taps against a response of {taps}", times.len());
+        ensure!(times.iter().all(|time| time.is_finite()), "a tap is not a number");
+        let last = taps - 1;
+        let mut change = (period_s - times[last]) / self.slope[last];
+        for _ in 0..HOLD_STEPS {
+            let error = times[last] + self.shift(last, change) - period_s;
+            change -= error / (self.slope[last] + 2.0 * self.curvature[last] * change);
+        }
+        let error = times[last] + self.shift(last, change) - period_s;
+        ensure!(error.abs() < 1e-15, "the hold leaves the last tap {:.3} ps from one period", error * 1e12);
+        ensure!(
+            change.abs() <= self.step_v,
+            "the line locks {:+.2} mV from the centre, outside the {:.1} mV of the runs without mismatch",
+            change * 1e3,
+            self.step_v * 1e3
+        );
+        Ok((change, (0..taps).map(|tap| times[tap] + self.shift(tap, change)).collect()))
+    }
 }
 
-/// The statistics of the samples of both runs.
+/// The statistics of the samples.
 #[derive(Debug, Clone)]
 pub struct Statistics {
     pub samples: usize,
@@ -286,57 +325,43 @@ pub struct Statistics {
     pub taps: Vec<Tap>,
     /// sigma of the last tap, which the hold sets to zero
     pub last_tap_s: f64,
-    /// spread of the change of the last tap between the runs over its spread in the lower run
-    pub draws_ratio: f64,
 }
 
-/// Holds every sample at its own lock point and compares each tap's spread with the law, whose
-/// cell sigma comes from the same samples at one common vctrl. The delays of a held sample sum to
-/// exactly one period, which takes 1/N of the variance out of each, so the cell sigma is taken
-/// where the samples run free.
-pub fn statistics(period_s: f64, vctrl: [f64; 2], low: &[Times], high: &[Times]) -> Result<Statistics> {
-    ensure!(low.len() == high.len(), "the runs hold {} and {} samples", low.len(), high.len());
-    let samples = low.len();
-    ensure!(samples >= 2, "{samples} samples give no spread");
-    let taps = low[0].len();
-    ensure!(taps >= 2, "a line of {taps} taps has no tap between its ends");
-    for (index, times) in low.iter().chain(high).enumerate() {
-        ensure!(times.len() == taps, "sample {} gives {} taps, not {taps}", index % samples, times.len());
-        ensure!(times.iter().all(|time| time.is_finite()), "sample {} has a tap that is not a number", index % samples);
+/// Holds every sample, run at the centre of the response, at its own lock point and compares
+/// each tap's spread with the law, whose cell sigma comes from the same samples at one common
+/// vctrl. The delays of a held sample sum to exactly one period, which takes 1/N of the variance
+/// out of each, so the cell sigma is taken where the samples run free.
+pub fn statistics(period_s: f64, response: &Response, samples: &[Times]) -> Result<Statistics> {
+    let count = samples.len();
+    ensure!(count >= 2, "{count} samples give no spread");
+    let taps = response.slope.len();
+    for (index, times) in samples.iter().enumerate() {
+        ensure!(times.len() == taps, "sample {index} gives {} taps, not {taps}", times.len());
+        ensure!(times.iter().all(|time| time.is_finite()), "sample {index} has a tap that is not a number");
     }
-
-    // the same mismatch in both runs
-    let last_low: Vec<f64> = low.iter().map(|times| times[taps - 1]).collect();
-    let change: Vec<f64> = low.iter().zip(high).map(|(a, b)| b[taps - 1] - a[taps - 1]).collect();
-    let draws_ratio = sample_sigma(&change)? / sample_sigma(&last_low)?;
-    ensure!(
-        draws_ratio < SAME_DRAWS_LIMIT,
-        "the last tap changes between the runs by a spread {draws_ratio:.2} times its own, so the runs drew different mismatch"
-    );
 
     // each sample held at its own lock point
-    let mut locks = Vec::with_capacity(samples);
-    let mut held = Vec::with_capacity(samples);
-    for (index, (a, b)) in low.iter().zip(high).enumerate() {
-        let lock = lock_point((vctrl[0], a), (vctrl[1], b), period_s).with_context(|| format!("sample {index}"))?;
-        held.push(between((vctrl[0], a), (vctrl[1], b), lock)?);
-        locks.push(lock);
+    let mut locks = Vec::with_capacity(count);
+    let mut held = Vec::with_capacity(count);
+    for (index, times) in samples.iter().enumerate() {
+        let (change, times) = response.hold(times, period_s).with_context(|| format!("sample {index}"))?;
+        locks.push(response.centre_v + change);
+        held.push(times);
     }
     let cells = taps as f64;
-    let mut tap_rows = Vec::new();
+    let mut rows = Vec::new();
     for tap in 1..taps {
         let errors: Vec<f64> = held.iter().map(|times| times[tap - 1] - tap as f64 * period_s / cells).collect();
-        tap_rows.push((tap, sample_sigma(&errors)?));
+        rows.push((tap, sample_sigma(&errors)?));
     }
     let last_tap_s = sample_sigma(&held.iter().map(|times| times[taps - 1]).collect::<Vec<_>>())?;
 
     // cell delays at one vctrl for every sample
-    let mean_low: Vec<f64> = (0..taps).map(|tap| mean(&low.iter().map(|times| times[tap]).collect::<Vec<_>>())).collect();
-    let mean_high: Vec<f64> = (0..taps).map(|tap| mean(&high.iter().map(|times| times[tap]).collect::<Vec<_>>())).collect();
-    let common_vctrl = lock_point((vctrl[0], &mean_low), (vctrl[1], &mean_high), period_s).context("mean of the samples")?;
-    let mut positions = vec![Vec::with_capacity(samples); taps];
-    for (a, b) in low.iter().zip(high) {
-        let times = between((vctrl[0], a), (vctrl[1], b), common_vctrl)?;
+    let mean_line: Vec<f64> = (0..taps).map(|tap| mean(&samples.iter().map(|times| times[tap]).collect::<Vec<_>>())).collect();
+    let (common, _) = response.hold(&mean_line, period_s).context("mean of the samples")?;
+    let mut positions = vec![Vec::with_capacity(count); taps];
+    for times in samples {
+        let times: Vec<f64> = (0..taps).map(|tap| times[tap] + response.shift(tap, common)).collect();
         for (position, delays) in positions.iter_mut().enumerate() {
             let before = if position == 0 { 0.0 } else { times[position - 1] };
             delays.push(times[position] - before);
@@ -344,11 +369,11 @@ pub fn statistics(period_s: f64, vctrl: [f64; 2], low: &[Times], high: &[Times])
     }
     let cell_sigma = pooled_sigma(&positions)? / (period_s / cells);
 
-    let mut rows = Vec::new();
-    for (tap, measured) in tap_rows {
-        rows.push(Tap::new(tap, measured, tap_sigma_s(tap, taps, period_s, cell_sigma)?, samples)?);
+    let mut taps_out = Vec::new();
+    for (tap, measured) in rows {
+        taps_out.push(Tap::new(tap, measured, tap_sigma_s(tap, taps, period_s, cell_sigma)?, count)?);
     }
-    Ok(Statistics { samples, locks, common_vctrl, cell_sigma, taps: rows, last_tap_s, draws_ratio })
+    Ok(Statistics { samples: count, locks, common_vctrl: response.centre_v + common, cell_sigma, taps: taps_out, last_tap_s })
 }
 
 /// One ngspice run of the bench.
@@ -374,29 +399,30 @@ impl Run {
     }
 }
 
-/// How well the linear hold stands for the loop, on the nominal line at three vctrl values.
+/// How the hold by the bias differs from a line scaled to one period, on the line without
+/// mismatch at the centre.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Residual {
-    /// the last tap interpolated to the middle point less its own time there, s
+    /// how far the last tap at the centre lies from a straight line through the outer runs, s
     pub last_s: f64,
-    /// the tap furthest from its place on the middle line scaled to one period, s
+    /// the held tap furthest from its place on the centre line scaled to one period, s
     pub worst_s: f64,
     pub worst_tap: usize,
 }
 
 impl Residual {
-    /// The middle line must lie close to one period, so that scaling its taps by T over its last
+    /// The centre line must lie close to one period, so that scaling its taps by T over its last
     /// tap holds it to first order.
-    pub fn new(low: (f64, &[f64]), middle: (f64, &[f64]), high: (f64, &[f64]), period_s: f64) -> Result<Residual> {
-        let taps = middle.1.len();
-        ensure!(taps >= 2 && low.1.len() == taps && high.1.len() == taps, "the three lines give {}, {} and {} taps", low.1.len(), taps, high.1.len());
-        let last = middle.1[taps - 1];
-        ensure!((last / period_s - 1.0).abs() < 0.05, "the middle line's last tap at {:.1} ps lies more than 5 % from one period", last * 1e12);
-        let interpolated = between(low, high, middle.0)?;
-        let held = between(low, high, lock_point(low, high, period_s)?)?;
-        let mut residual = Residual { last_s: interpolated[taps - 1] - last, worst_s: 0.0, worst_tap: 1 };
+    pub fn new(response: &Response, centre: &[f64], period_s: f64) -> Result<Residual> {
+        let taps = centre.len();
+        ensure!(taps == response.slope.len(), "a line of {taps} taps against a response of {}", response.slope.len());
+        let last = centre[taps - 1];
+        ensure!((last / period_s - 1.0).abs() < 0.05, "the centre line's last tap at {:.1} ps lies more than 5 % from one period", last * 1e12);
+        let (_, held) = response.hold(centre, period_s)?;
+        let step = response.step_v;
+        let mut residual = Residual { last_s: -response.curvature[taps - 1] * step * step, worst_s: 0.0, worst_tap: 1 };
         for tap in 1..taps {
-            let error = held[tap - 1] - middle.1[tap - 1] * period_s / last;
+            let error = held[tap - 1] - centre[tap - 1] * period_s / last;
             if error.abs() > residual.worst_s.abs() {
                 residual.worst_s = error;
                 residual.worst_tap = tap;
@@ -413,7 +439,8 @@ pub struct Outcome {
     pub period_s: f64,
     pub devices_per_line: usize,
     pub nominal_vctrl: f64,
-    pub vctrl: [f64; 2],
+    /// the runs without mismatch; the Monte Carlo runs at the middle one
+    pub vctrl: [f64; 3],
     pub residual: Residual,
     /// 20 to 80 % ramps of ref and of the middle tap on the nominal line, s
     pub ramps: (f64, f64),
@@ -458,9 +485,11 @@ impl Outcome {
         let highest = stats.locks.iter().copied().fold(f64::NEG_INFINITY, f64::max);
         let _ = writeln!(
             text,
-            "lock points: nominal {:.4} V, runs at {:.4} and {:.4} V, samples mean {:.4} V, sigma {:.3} mV, {:.4} to {:.4} V",
+            "lock points: nominal {:.4} V, runs without mismatch at {:.4}, {:.4} and {:.4} V, Monte Carlo at {:.4} V, samples mean {:.4} V, sigma {:.3} mV, {:.4} to {:.4} V",
             self.nominal_vctrl,
             self.vctrl[0],
+            self.vctrl[1],
+            self.vctrl[2],
             self.vctrl[1],
             mean(&stats.locks),
             locks_sigma * 1e3,
@@ -469,12 +498,11 @@ impl Outcome {
         );
         let _ = writeln!(
             text,
-            "hold residual on the nominal line: tap {} {:.3} ps after the hold, tap {cells} {:.3} ps at the middle point before it",
+            "hold on the line without mismatch: tap {} {:.3} ps from the line scaled to one period, tap {cells} {:.3} ps off the straight line through the outer runs",
             self.residual.worst_tap,
             self.residual.worst_s * 1e12,
             self.residual.last_s * 1e12
         );
-        let _ = writeln!(text, "change of tap {cells} between the runs over its spread: {:.3} (the same draws)", stats.draws_ratio);
         let _ = writeln!(text, "ramps 20 to 80 %: ref {:.1} ps, tap {} {:.1} ps", self.ramps.0 * 1e12, cells / 2, self.ramps.1 * 1e12);
         for run in &self.runs {
             let _ = writeln!(text, "{}", run.line());
@@ -650,57 +678,39 @@ impl Bench<'_> {
         anyhow::bail!("the nominal line's last tap is not within {} % of one period after {SEARCH_RUNS} runs", SEARCH_TOLERANCE * 100.0)
     }
 
-    /// The nominal lock point, then both Monte Carlo runs at OFFSET_V either side of it.
-    pub fn run_all(&self, samples: usize, jobs: usize, folder: &Path) -> Result<Outcome> {
+    /// A point near the lock point of the line without mismatch, the line's response to vctrl
+    /// there, then one Monte Carlo run at that point.
+    pub fn run_all(&self, samples: usize, folder: &Path) -> Result<Outcome> {
         ensure!(samples >= 2, "{samples} samples give no spread");
-        ensure!(jobs >= 1, "--jobs needs a count of 1 or more");
         let taps = self.taps();
         let mut runs = Vec::new();
-        let centre = self.search(folder, &mut runs)?;
-        let vctrl = [centre - OFFSET_V, centre + OFFSET_V];
+        let found = self.search(folder, &mut runs)?;
 
-        // the nominal line at both run points and between them
-        let points = [vctrl[0], centre, vctrl[1]];
+        // the line without mismatch about the point that the search found
+        let points = [found - OFFSET_V, found, found + OFFSET_V];
         let (output, run) = self.run(folder, "nominal", &points, false, START_S + 1.5 * self.period_s)?;
         runs.push(run);
         let lines: Vec<Times> = (0..points.len()).map(|line| read_line(&output, line, taps)).collect::<Result<_>>()?;
-        let nominal = lock_point((vctrl[0], &lines[0]), (vctrl[1], &lines[2]), self.period_s).context("nominal line")?;
-        let residual = Residual::new((vctrl[0], &lines[0]), (centre, &lines[1]), (vctrl[1], &lines[2]), self.period_s)?;
+        let response = Response::new((points[0], &lines[0]), (points[1], &lines[1]), (points[2], &lines[2])).context("line without mismatch")?;
+        let residual = Residual::new(&response, &lines[1], self.period_s)?;
+        let nominal = found + response.hold(&lines[1], self.period_s).context("line without mismatch")?.0;
         let ramps = (output.value("ref_ramp")?, output.value("tap_ramp")?);
-        let latest = output.value("ref_at_0")? + lines[0][taps - 1];
-        let stop = latest + STOP_MARGIN * self.period_s;
+        let stop = output.value("ref_at_1")? + lines[1][taps - 1] + STOP_MARGIN * self.period_s;
 
-        // both Monte Carlo runs, at once when jobs allow
-        let monte_carlo = |index: usize| -> Result<(Vec<Times>, Run)> {
-            let name = ["monte_carlo_low", "monte_carlo_high"][index];
-            let (output, run) = self.run(folder, name, &vec![vctrl[index]; samples], true, stop)?;
-            let times = (0..samples)
-                .map(|line| read_line(&output, line, taps))
-                .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("{name}: a tap that does not rise before {:.2} ns counts as missing", stop * 1e9))?;
-            Ok((times, run))
-        };
-        let results: Vec<Result<(Vec<Times>, Run)>> = if jobs >= 2 {
-            std::thread::scope(|scope| {
-                let handles: Vec<_> = (0..2).map(|index| scope.spawn(move || monte_carlo(index))).collect();
-                handles.into_iter().map(|handle| handle.join().expect("a Monte Carlo run panicked")).collect()
-            })
-        } else {
-            (0..2).map(monte_carlo).collect()
-        };
-        let mut sets = Vec::new();
-        for result in results {
-            let (times, run) = result?;
-            sets.push(times);
-            runs.push(run);
-        }
-        let statistics = statistics(self.period_s, vctrl, &sets[0], &sets[1])?;
+        let name = "monte_carlo";
+        let (output, run) = self.run(folder, name, &vec![points[1]; samples], true, stop)?;
+        runs.push(run);
+        let times = (0..samples)
+            .map(|line| read_line(&output, line, taps))
+            .collect::<Result<Vec<_>>>()
+            .with_context(|| format!("{name}: a tap that does not rise before {:.2} ns counts as missing", stop * 1e9))?;
+        let statistics = statistics(self.period_s, &response, &times)?;
         Ok(Outcome {
             corner: self.corner.name.clone(),
             period_s: self.period_s,
             devices_per_line: self.devices_per_line()?,
             nominal_vctrl: nominal,
-            vctrl,
+            vctrl: points,
             residual,
             ramps,
             statistics,

@@ -129,7 +129,7 @@ impl Sweep {
         }
         ensure!(missing.is_empty(), "no line for {}", missing.join(", "));
         let sweep = Sweep { period_s, periods };
-        for (&(kind, state), _) in &sweep.periods {
+        for &(kind, state) in sweep.periods.keys() {
             sweep.times(kind, state)?;
         }
         Ok(sweep)

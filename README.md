@@ -52,7 +52,7 @@ Measured on 2026-12-21 on a clean clone of commit ca384db, with .ci/run held to 
 | build/gmid/KIT/MODEL_CORNER.txt | the gm/ID tables of `make gmid`, and build/gmid/KIT/runs/ their run folders |
 | build/pelgrom/KIT.txt | the Pelgrom coefficients of `spectral-taps pelgrom KIT`, and build/pelgrom/KIT/ its run folders |
 | build/size/KIT/ | the sized description KIT.toml, report.txt, the lock points locks.txt, and the run folders of the charge runs and the pair runs of `spectral-taps size KIT` |
-| build/tap_variance/ | the run folders of `spectral-taps tap-variance`, one for each search step, the line without mismatch and the two Monte Carlo runs |
+| build/tap_variance/ | the run folders of `spectral-taps tap-variance`, one for each search step, the line without mismatch and the Monte Carlo run |
 | build/ci-times.txt | the phase times of the last .ci/run |
 
 ## Other targets
@@ -147,10 +147,10 @@ spectral-taps study [--lines N] [--seed S] [--out FOLDER]
 computes the H2 and H3 leakage of a sine sampled by a model of the locked line against cell mismatch from 0.5 to 10 % of T/8, from state 0 alone and from the eight rotation states averaged, with an error of 0, 1 and 3 ps at position 0, and the median H2 gain for single errors of 0.5 to 2 ps at position 0 with cells at 2 and 3 % of T/8. N lines (default 300) are drawn once from seed S (default 1) and used at every point. It writes FOLDER/table.md and FOLDER/leakage.png (build/dsc_study by default) and prints the slopes, the gain at 4.5 % of T/8 and the table of single errors. The model and the figures are in Leakage with and without rotation. Zero lines, a seed that is not a whole number and a missing font are errors, and no table is left from an earlier run when the command fails.
 
 ```
-spectral-taps tap-variance DESCRIPTION [--samples N] [--corner NAME] [--jobs N] [--run-dir FOLDER]
+spectral-taps tap-variance DESCRIPTION [--samples N] [--corner NAME] [--run-dir FOLDER]
 ```
 
-compares the tap sigmas of a Monte Carlo of the schematic line with the tap-variance law, at the lowest reference frequency of the description. Each sample is a line of the description's pairs in rotation state 0, with bias sources of its own through the planned bias_gen transfer and 2 kOhm, and one rising edge runs down it. A search on the line without mismatch finds where the last tap lies one period after ref. The samples (40 by default) then run as instances of one ngspice run at 3 mV below and one at 3 mV above that point, with the mismatch section of the corner (tt by default), --jobs runs at once (2 by default), in FOLDER (build/tap_variance by default). Each sample is held at its own lock point by interpolation in vctrl, and the law takes its cell sigma from the same samples. The command prints for every tap the measured sigma, the law's and the 95 % band of the measured one, then the cell sigma, the lock points, the residual of the hold, the time of every run and, for comparison, the pair mismatch of build/size/KIT/report.txt when that file is there. A tap whose law lies outside its band, an ngspice error, a missing or garbled measure (a tap that does not rise before the stop time among them) and two runs that did not draw the same mismatch end the command with an error. The bench and its figures are in Tap spread of the line.
+compares the tap sigmas of a Monte Carlo of the schematic line with the tap-variance law, at the lowest reference frequency of the description. Each sample is a line of the description's pairs in rotation state 0, with bias sources of its own through the planned bias_gen transfer and 2 kOhm, and one rising edge runs down it. A search on the line without mismatch finds where the last tap lies one period after ref, and the line is run there and 3 mV either side. The samples (40 by default) then run as instances of one ngspice run at that point, with the mismatch section of the corner (tt by default), in FOLDER (build/tap_variance by default). Each sample is held at its own lock point along the parabola that the three runs without mismatch give each tap, and the law takes its cell sigma from the same samples. The command prints for every tap the measured sigma, the law's and the 95 % band of the measured one, then the cell sigma, the lock points, the residual of the hold, the time of every run and, for comparison, the pair mismatch of build/size/KIT/report.txt when that file is there. A tap whose law lies outside its band, an ngspice error, a missing or garbled measure (a tap that does not rise before the stop time among them) and a sample that locks outside the 3 mV of the runs without mismatch end the command with an error. The bench and its figures are in Tap spread of the line.
 
 ## Layout crates
 

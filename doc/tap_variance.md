@@ -24,51 +24,53 @@ The netlists are those of the crate's cell writers, in which a device of several
 
 ## Hold and statistics
 
-The loop holds the last tap one period after ref by the bias, and the bench stands for it by interpolation. A search on the line without mismatch finds a vctrl where the last tap lies within 1 % of one period, and the two Monte Carlo runs are placed 3 mV below and 3 mV above it. Each sample is held at its own lock point, where its last tap, linear in vctrl between the two runs, lies exactly one period after ref. Every other tap is interpolated to the same point.
+The loop holds the last tap one period after ref by the bias, and the bench stands for it with the response of the line without mismatch. A search on that line finds a vctrl where its last tap lies within 1 % of one period. The line is then run at that point and 3 mV below and above it, and the parabola through the three runs gives every tap's change with vctrl. The 40 samples run once, at the middle point. Each sample is moved along the parabola to its own lock point, where its last tap lies exactly one period after ref, and every other tap is moved by its own parabola to the same point. A sample is taken to move with vctrl as the line without mismatch does, which leaves an error of second order in its mismatch. A sample that locks outside the 3 mV of the runs is an error, not an extrapolation.
 
-Two checks guard the hold. The line without mismatch is run at the two points and between them, and its taps held by interpolation are compared with the middle line scaled to one period. The change of the last tap between the two Monte Carlo runs must spread less than half as much as the last tap itself, or the runs did not draw the same mismatch.
+On the line without mismatch the taps held this way are compared with the middle line scaled to one period, and the bend of the last tap over 3 mV is printed.
 
 The measured sigma of tap n is the sample sigma of its held time over the samples. sigma_e is taken where the samples run free, at the vctrl where their mean last tap is one period, because the delays of a held line sum to one period and lose 1/N of their variance. It is the spread of each position's delay about that position's mean, pooled over the eight positions, over T/8. The law passes at tap n when it lies in the 95 % band of the measured sigma s, from s sqrt(39/58.120) to s sqrt(39/23.654) for 40 samples, where 58.120 and 23.654 are the chi-square quantiles of 39 degrees of freedom. The command computes the quantiles for any number of samples.
 
 ## Results
 
-From `spectral-taps tap-variance designs/ihp_sg13g2.toml`, run on 2026-12-21 at commit db299bc:
+From `spectral-taps tap-variance designs/ihp_sg13g2.toml --run-dir build/tap_variance_one`, run on 2026-12-21 on the work tree of commit be4ddc1 with the hold above:
 
 | Tap | Measured sigma (ps) | Law (ps) | Band of the measured sigma (ps) |
 |---|---|---|---|
-| 1 | 7.52 | 7.50 | 6.16 to 9.65 |
-| 2 | 9.54 | 9.82 | 7.82 to 12.26 |
-| 3 | 11.58 | 10.98 | 9.49 to 14.87 |
-| 4 | 12.00 | 11.34 | 9.83 to 15.41 |
-| 5 | 10.75 | 10.98 | 8.81 to 13.81 |
-| 6 | 8.72 | 9.82 | 7.14 to 11.20 |
-| 7 | 6.68 | 7.50 | 5.47 to 8.58 |
+| 1 | 7.43 | 7.49 | 6.09 to 9.54 |
+| 2 | 9.47 | 9.80 | 7.76 to 12.16 |
+| 3 | 11.55 | 10.96 | 9.46 to 14.83 |
+| 4 | 12.02 | 11.32 | 9.85 to 15.44 |
+| 5 | 10.77 | 10.96 | 8.82 to 13.83 |
+| 6 | 8.78 | 9.80 | 7.19 to 11.28 |
+| 7 | 6.68 | 7.49 | 5.47 to 8.57 |
 | 8 | 0.000 (held) | 0 | |
 
-Every tap lies within its band. sigma_e is 2.57 % of T/8 (8.02 ps).
+Every tap lies within its band. sigma_e is 2.56 % of T/8 (8.00 ps), against 2.23 % that the sizing predicts for the starving devices alone at the tt lock point of 400 MHz.
 
 | Figure | Value |
 |---|---|
-| nominal lock point | vctrl 0.4582 V |
-| Monte Carlo runs | vctrl 0.4552 and 0.4612 V |
-| lock points of the samples | mean 0.4582 V, sigma 0.70 mV, 0.4564 to 0.4597 V |
-| hold on the line without mismatch | tap 5 0.064 ps from the scaled line, the worst tap |
-| curvature at the middle point | tap 8 interpolated 3.69 ps later than its run, common to every tap |
-| change of tap 8 between the runs over its spread | 0.126 |
+| lock point of the line without mismatch | vctrl 0.4581 V |
+| runs without mismatch | vctrl 0.4552, 0.4582 and 0.4612 V |
+| Monte Carlo run | vctrl 0.4582 V |
+| lock points of the samples | mean 0.4581 V, sigma 0.70 mV, 0.4564 to 0.4597 V |
+| hold on the line without mismatch | tap 7 0.015 ps from the scaled line, the worst tap |
+| bend of tap 8 over 3 mV | 3.69 ps off the straight line through the outer runs |
 | ramps (20 to 80 %) on the line without mismatch at 0.4552 V | ref 239 ps, tap 4 210 ps |
+
+An earlier form of the bench ran the samples twice, 3 mV either side of the lock point, and held each by a straight line between its two runs (commit db299bc, the same day). It gave every sigma within 0.1 ps of the table above and the same sigma_e to 0.01 %, at twice the CPU time.
 
 ## Run time
 
-The same run took 2 min 36 s of wall time and 279 s of CPU time, with the two Monte Carlo runs at once, on 8 cores shared with other jobs (load average 2 to 5).
+The run above took 2 min 32 s of wall time and 149 s of CPU time, on 8 cores shared with other jobs.
 
 | Runs | Lines | Simulated | Transient analysis | Wall time |
 |---|---|---|---|---|
-| search, 4 runs | 1 | 5.10 ns each | 1.6 to 2.1 s each | 2.9 to 3.6 s each |
-| line without mismatch | 3 | 3.85 ns | 5.7 s | 9.9 s |
-| Monte Carlo, 2 runs at once | 40 | 3.18 ns each | 66.9 and 65.7 s | 128.1 and 133.4 s |
+| search, 4 runs | 1 | 5.10 ns each | 1.7 to 2.1 s each | 3.0 to 3.4 s each |
+| line without mismatch | 3 | 3.85 ns | 5.5 s | 10.2 s |
+| Monte Carlo | 40 | 3.06 ns | 67.6 s | 129.1 s |
 
-About half of a Monte Carlo run is spent outside the transient. The kit's model subcircuits took 28 and 29 s to expand and 15 and 16 s to parse for 40 lines, and the operating point needed gmin stepping (31 and 39 s). Node sets of the quiet line are not used. In a check on the same day, on the Monte Carlo deck cut to its operating point, they let it converge in 12 iterations, but each iteration cost so much more at 40 lines that it took 66 s against 42 s.
+About half of the Monte Carlo run is spent outside the transient. In the earlier runs the kit's model subcircuits took 28 and 29 s to expand and 15 and 16 s to parse for 40 lines, and the operating point needed gmin stepping (31 and 39 s). Node sets of the quiet line are not used. In a check on the same day, on the Monte Carlo deck cut to its operating point, they let it converge in 12 iterations, but each iteration cost so much more at 40 lines that it took 66 s against 42 s.
 
 ## Limits
 
-The single edge leaves the last tap low while ref rises. The error that the last tap adds to the ref path of pair 0 in steady state (miss:ref_delay_live_prev) is therefore not in the bench. It is common to every sample and does not enter a sigma. sigma_e comes from the same 40 samples, with 312 degrees of freedom, and its own 95 % band of about +-8 % is not counted in the band of a tap.
+The single edge leaves the last tap low while ref rises. The error that the last tap adds to the ref path of pair 0 in steady state (miss:ref_delay_live_prev) is therefore not in the bench. It is common to every sample and does not enter a sigma. sigma_e comes from the same 40 samples, with 312 degrees of freedom, and its own 95 % band of about +-8 % is not counted in the band of a tap. The comparison runs at tt only.
