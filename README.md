@@ -173,4 +173,4 @@ GDS is written with gds21 and LEF with lef21, both from the Layout21 project on 
 | benches/ | ngspice decks for sign-off, characterization and the comparisons with the theory |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and the fault patches |
-| doc/ | design review table, the theory of the reference in code, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices, the first sizes of the logic cells the tap spread of the line, and the leakage study with its generated table and plot |
+| doc/ | design review table, the theory of the reference in code, the first sizes, the characterization of the cells, the layout of line_pair, the sizing report with the gm/ID plots, the mismatch of single devices, the first sizes of the logic cells, the tap spread of the line and the leakage study with its generated table and plot |
