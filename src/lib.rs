@@ -7,6 +7,7 @@ pub mod layout;
 pub mod lef;
 pub mod netlist;
 pub mod size;
+pub mod statistics;
 pub mod theory;
 
 /// Micrometres as whole nanometres, the unit of the layout and the grid.

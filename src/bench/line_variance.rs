@@ -10,6 +10,8 @@ use crate::design::Description;
 use crate::kit::{Corner, Kit};
 use crate::size::bench::inverter;
 use crate::size::Block;
+pub use crate::statistics::sample_sigma;
+use crate::statistics::mean;
 use crate::theory::variance::tap_sigma_s;
 
 pub const DEFAULT_SAMPLES: usize = 40;
@@ -40,18 +42,6 @@ const SEARCH_TOLERANCE: f64 = 0.01;
 const STOP_MARGIN: f64 = 0.06;
 /// Newton steps of the hold, whose parabola is nearly straight.
 const HOLD_STEPS: usize = 8;
-
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
-}
-
-/// Sample standard deviation, of at least two finite values.
-pub fn sample_sigma(values: &[f64]) -> Result<f64> {
-    ensure!(values.len() >= 2, "{} samples give no spread", values.len());
-    ensure!(values.iter().all(|value| value.is_finite()), "a sample is not a number: {values:?}");
-    let centre = mean(values);
-    Ok((values.iter().map(|value| (value - centre).powi(2)).sum::<f64>() / (values.len() - 1) as f64).sqrt())
-}
 
 /// One sigma pooled over positions, each taken about its own mean, so that offsets tied to a
 /// position do not count.

@@ -9,6 +9,7 @@ use super::kind_name;
 use crate::bench::ngspice::{Ngspice, Output};
 use crate::kit::{Corner, Kit};
 use crate::netlist::{Circuit, Kind, Mos, Role};
+use crate::statistics::{mean, sigma};
 
 /// Drain current per square (W/L) at which VTH is read, A.
 pub const VT_CURRENT_A: f64 = 100e-9;
@@ -67,16 +68,6 @@ impl Sample {
         );
         Ok(sample)
     }
-}
-
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
-}
-
-/// Sample standard deviation.
-fn sigma(values: &[f64]) -> f64 {
-    let centre = mean(values);
-    (values.iter().map(|value| (value - centre).powi(2)).sum::<f64>() / (values.len() - 1) as f64).sqrt()
 }
 
 impl Pelgrom {

@@ -20,7 +20,7 @@ pub fn register_font(path: &Path) -> Result<()> {
         .map_err(|_| anyhow!("{} is not a font that can be read", path.display()))
 }
 
-fn failed<E: std::fmt::Debug>(path: &Path) -> impl FnOnce(E) -> anyhow::Error + '_ {
+pub(crate) fn failed<E: std::fmt::Debug>(path: &Path) -> impl Fn(E) -> anyhow::Error + '_ {
     move |error| anyhow!("cannot draw {}: {error:?}", path.display())
 }
 

@@ -1,18 +1,15 @@
 use std::path::Path;
 
-use anyhow::{anyhow, ensure, Context, Result};
+use anyhow::{ensure, Context, Result};
 use plotters::coord::Shift;
 use plotters::element::DashedPathElement;
 use plotters::prelude::*;
 
 use super::study::{Point, Study, HIGHEST_PCT, LOWEST_PCT};
+use crate::gmid::plot::failed;
 
 const SIZE: (u32, u32) = (1500, 650);
 const COLOURS: [RGBColor; 3] = [RGBColor(0, 0, 0), RGBColor(0, 90, 200), RGBColor(210, 60, 0)];
-
-fn failed<E: std::fmt::Debug>(path: &Path) -> impl Fn(E) -> anyhow::Error + '_ {
-    move |error| anyhow!("cannot draw {}: {error:?}", path.display())
-}
 
 const MISMATCH_TICKS: [f64; 5] = [0.5, 1.0, 2.0, 5.0, 10.0];
 const MISMATCH_GRID: [f64; 10] = [0.6, 0.7, 0.8, 0.9, 3.0, 4.0, 6.0, 7.0, 8.0, 9.0];
