@@ -32,14 +32,16 @@ Crates come from crates.io through Cargo.lock, into build/cargo-home when .ci/ru
 
 ### Run times
 
-Measured on 2026-12-21 on a clean clone of commit ca384db, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 6,7`) and an empty HOME while other jobs shared the machine, and `make characterize` on 2026-12-20 in the work tree with JOBS=4:
+Measured on 2026-12-21 on a clean clone of commit 60d28ec, with .ci/run held to 2 of the machine's 8 cores (`taskset -c 0,1`) and an empty HOME while other jobs shared the other cores, and `make characterize` on 2026-12-20 in the work tree with JOBS=4:
 
 | Command | Wall time |
 |---|---|
-| `make` | 95 s, most of it fetching and compiling the crates |
-| `make test` | 1020 s after `make`: the gm/ID tables, Pelgrom coefficients and sizes of both kits, then the tests; the SKY130 runs take most of it, because each spends about 20 s loading the kit's library |
-| `make check` | 109 s after `make test`: the sign-off at four corners |
+| `make` | 201 s, most of it fetching and compiling the crates |
+| `make test` | 2618 s after `make`: the gm/ID tables, Pelgrom coefficients and sizes of both kits (about 1120 s), then the tests (about 1500 s). The SKY130 runs take most of it, because each spends 20 s or more loading the kit's library, and tests/size_timing.rs alone took 823 s. The Monte Carlo of the line in tests/tap_variance.rs took 139 s, the bandwidth transient 12 s |
+| `make check` | 305 s after `make test`: the sign-off at four corners, and the faults (142 s) |
 | `make characterize` | 3 min 41 s, four corners at once; the points at vctrl = 0.30 V take most of it |
+
+The tests phase is far over its 5 minutes on 2 cores, and a clean clone of ca384db took 1020 s for it on the same day. A 2-core machine is too small for the test command once the lock and mc_taps benches are built.
 
 ### Results
 
