@@ -6,9 +6,8 @@ use anyhow::{bail, ensure, Context, Result};
 use crate::theory::leakage::{leakage_dbc, static_leakage_dbc};
 use crate::theory::rotation::Rotation;
 
-pub const TAPS: usize = 8;
-/// A sample meets the H2 row when DSC gains at least this much over the static line.
-pub const GAIN_TARGET_DB: f64 = 20.0;
+pub use crate::theory::{GAIN_TARGET_DB, TAPS};
+
 /// Name of the file that the mc_taps deck writes into its run folder.
 pub const FILE: &str = "taps.txt";
 

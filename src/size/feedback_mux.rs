@@ -6,7 +6,7 @@ use crate::gmid::Tables;
 use crate::kit::Kit;
 use crate::netlist::{Circuit, Kind, Role};
 
-pub const TAPS: usize = 8;
+pub use crate::theory::TAPS;
 
 /// A tap edge at one corner.
 #[derive(Debug, Clone, PartialEq)]

@@ -6,7 +6,7 @@ use super::leakage::{leakage_dbc, static_leakage_dbc};
 use super::random::Normal;
 use super::rotation::Rotation;
 
-pub const TAPS: usize = 8;
+pub use super::{GAIN_TARGET_DB, TAPS};
 pub const PERIOD_S: f64 = 2.5e-9;
 pub const DEFAULT_LINES: usize = 300;
 pub const DEFAULT_SEED: u64 = 1;
@@ -21,7 +21,6 @@ pub const FLOORS_PS: [f64; 3] = [0.0, 1.0, 3.0];
 // table of single errors at position 0
 pub const POSITION_ERRORS_PS: [f64; 4] = [0.5, 1.0, 1.5, 2.0];
 pub const POSITION_MISMATCH_PCT: [f64; 2] = [2.0, 3.0];
-pub const GAIN_TARGET_DB: f64 = 20.0;
 
 /// Gain of DSC on H2 at 4.5 % of T/8 as read from Fig. 5 of the reference. It is printed beside
 /// the model's figure and never judged.
