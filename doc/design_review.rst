@@ -196,6 +196,7 @@ R3. Position-tied errors and the H2 row
 :Fix: All errors tied to a position, the static phase error included, share a budget of 1 ps at 400 MHz. Every tap drives an identical feedback buffer ahead of the multiplexer, ref_line is driven by a replica of the cell's output inverter, and mc_taps runs the closed loop (dsc_dll).
 :Covered by: The h2_dsc row of the mc_taps bench (not built yet), and tests/theory.rs, which sets the leakage code of the theory module beside the first-order closed form for a single error at position 0 (0.5, 1 and 3 ps, either sign) and for the ramp (p + 1) e / 8 of a static phase error (1 and 10 ps, either sign), H2 and H3 at 400 MHz, within 0.5 dB. It passes. The post step of mc_taps (tests/mc_taps.rs) adds the disturbance of the live pump to every state before the DFT, so the held sweep cannot hide it.
 :Status: In progress. The leakage code and the post step are built and tested, and the bench that feeds them is not. S2 adds an error of this kind that the bench as first described would miss.
+:Open failing case: The last tap drives only the open prev gates of the reference-fed pair, lighter than the closed switch and delay_cell on other taps. The last position is short in every state, so the built pair fails h2_dsc.
 
 R4. Control-voltage headroom
 ----------------------------

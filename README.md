@@ -11,7 +11,7 @@ The block is sized from one description, designs/block.toml, on both kits: the c
 | `make` | builds the crate and writes every cell's netlist, GDS and LEF into build/ (the main job) |
 | `make check` | builds the gm/ID tables, the Pelgrom coefficients and the sizes of both kits, runs the crate's tests, builds the cells, prints the open rows of signoff/pending and runs `signoff run signoff/dll_sg13g2.toml` (the test command) |
 
-Only a run whose last line is SIGNOFF PASS is signed off. The spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built, and a run in which nothing else fails ends with SIGNOFF OPEN and exit status 0. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off. Today `make check` ends with SIGNOFF OPEN. The two stretch rows on the live inputs of the switch, prev_delay_live_ref and ref_delay_live_prev, miss and stand on the pending list with their figures. Own test cases that miss stand there too as miss: rows, and the tests judge them both ways: a listed case must still miss, and a case that misses must be listed. They are the mismatch target of the starving devices on both kits, the table model's delay on SKY130, bias_gen's vbn at the tt lock point of 400 MHz in ngspice, the loop on SKY130, and the dead time of pulse_gen and the paths into the PFD on SKY130 (Sizing of the block from gm/ID tables).
+Only a run whose last line is SIGNOFF PASS is signed off. The spec rows of the block (lock, phase error, pulses, power, tap sigma, H2) stand on the pending list until the parts they measure are built. The H2 row already fails on the built pair, because the last tap drives the open prev gates of the reference-fed pair, a lighter load than every other tap carries, so the last position is short in every rotation state. A run in which nothing fails beyond the pending rows ends with SIGNOFF OPEN and exit status 0. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and it is not a sign-off. Today `make check` ends with SIGNOFF OPEN. The two stretch rows on the live inputs of the switch, prev_delay_live_ref and ref_delay_live_prev, miss and stand on the pending list with their figures. Own test cases that miss stand there too as miss: rows, and the tests judge them both ways: a listed case must still miss, and a case that misses must be listed. They are the mismatch target of the starving devices on both kits, the table model's delay on SKY130, bias_gen's vbn at the tt lock point of 400 MHz in ngspice, the loop on SKY130, and the dead time of pulse_gen and the paths into the PFD on SKY130 (Sizing of the block from gm/ID tables).
 
 ### Tools
 
