@@ -84,7 +84,7 @@ The hand-sized pair gave 164.1 ps at ss_cold for the fast end, 3.54 % at ff_cold
 
 Both inputs of a switch carry edges. At position 4 the opposite ref edge arrives while the cell switches, and at position 0 the last tap, locked to ref, switches with the ref edge that the cell takes. Whatever these edges do to the delay stays with the position in every state, so DSC cannot cancel it, against a budget of 1 ps for all position-tied errors at 400 MHz.
 
-The load that the prev input puts on the tap before it also depends on the select. With prev selected the tap drives the closed switch, its output node and the next delay_cell, and at position 0, where ref is selected, the last tap drives only the open prev gates. The last tap is therefore faster than the others in every state. This error is tied to the position, the live-input rows below do not contain it, and the H2 row fails on it.
+The load that the prev input puts on the tap before it also depends on the select. With prev selected the tap drives the closed switch, its output node and the next delay_cell, and at position 0, where ref is selected, the last tap drives only the open prev gates. The last tap is therefore faster than the others in every state. This error is tied to the position, the live-input rows of cell_fast do not contain it, and the H2 row fails on it.
 
 | Drawing | ref to switch output | prev to switch output | live ref, worst corner | live prev, worst corner |
 |---|---|---|---|---|
